@@ -6,14 +6,19 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CONFIG := signoff/radiant-quartz.toml
+CORNER ?= tt
+TEMP ?= 27
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists
+.PHONY: all netlists build check-corner test osc rneg psr gsup stab startup ipd wake layout lvs pex flow
+
+all: build
 
 -include mk/*.mk
-all: netlists
+
+build: netlists qual $(BUILD)/qual/xo_qual_cosim.vvp
 
 netlists: $(NETLISTS)
 
@@ -25,3 +30,39 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Compile the qualifier for the osc bench's mixed-mode run
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+$(BUILD)/qual/xo_qual_cosim.vvp: benches/lib/xo_qual_cosim.sv rtl/xo_qual.sv
+	@mkdir -p $(@D)
+	@echo "compile $@"
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s xo_qual_cosim -o $@ $^ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# Map CORNER and TEMP onto the specification's corners
+corner = case "$(CORNER):$(TEMP)" in \
+	tt:27) echo tt ;; ss:85) echo ss_hot ;; ss:-40) echo ss_cold ;; ff:85) echo ff_hot ;; \
+	*) echo "unknown corner CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss 85, ss -40 or ff 85" >&2; exit 1 ;; \
+	esac
+
+# One bench at one corner
+check-corner:
+	@$(corner) > /dev/null
+
+osc rneg gsup stab startup ipd: check-corner build
+	@name=$$($(corner)) && signoff sim $(CONFIG) $@ --corner $$name
+
+psr: check-corner build
+	@name=$$($(corner)) && signoff sim $(CONFIG) ripple --corner $$name
+
+wake layout lvs pex flow:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# Project tests, then the whole sign-off
+test: build
+	@echo "== project tests"
+	python3 -m pytest -q tests
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@echo "== signoff run"
+	signoff run $(CONFIG)

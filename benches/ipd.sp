@@ -1,0 +1,32 @@
+ipd: whole macro held in power-down
+.include $ROOT/spice/xo_core.spice
+.include $ROOT/spice/radiant_quartz.spice
+.include $ROOT/benches/lib/board.spice
+
+* supply, macro current read in vmacro
+vsupply vdd 0 {vdd}
+vmacro vdd vdd_macro 0
+xref vdd iref bench_iref
+
+* macro, crystal at rest and board
+xdut vdd_macro 0 iref pd xin xout clk_out ready radiant_quartz
+xpins xin xout 0 xtal_pins
+xxtal xin xout crystal vpre=0
+xload clk_out vdd 0 clk_load
+
+* power-down held high through a kit buffer
+vpd pd_drive 0 {vdd}
+xpdbuf pd_drive 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(clk_out) v(ready) i(vmacro)
+tran 1n 4u 0 10n
+
+* idle current after the start settles, reference excluded
+let i_idle = 1
+meas tran i_idle avg i(vmacro) from=3u to=4u
+let ipd = i_idle * 1e6
+echo "ipd_ua = $&ipd"
+.endc
+.end

@@ -1,0 +1,15 @@
+* radiant_quartz top level
+
+.subckt radiant_quartz VDD VSS IREF PD XIN XOUT CLK_OUT READY
+
+* analog core, bias current returned straight to VSS
+xcore VDD VSS VSS IREF PD_A BOOST XIN XOUT VBP xo_core
+
+* load capacitors
+xcaps XIN XOUT VSS xo_caps
+
+* slicer and qualifier
+xslicer VDD VSS XIN VBP PD_A SCLK QUAL xo_slicer
+xqual VDD VSS SCLK QUAL PD CLK_OUT READY BOOST PD_A xo_qual
+
+.ends

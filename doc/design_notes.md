@@ -1,0 +1,65 @@
+# Design notes
+
+Each entry is a design failure met while building the first cut, with its cause
+and the fix. Figures are from schematic runs at the corner named, with the
+project's benches unless a scratch deck is named.
+
+## Bias and amplifier
+
+**gsup read 12.7 to 20.8 uA/V.** The NMOS copy that feeds the PMOS diode had its
+bottom device in triode (VDS 0.11 V, below its saturation voltage), and the PMOS
+mirror multiplies that copy's output conductance by 10. The bottom devices are
+now W=16 L=4 and saturate at 0.18 V, with L=1 LVT cascodes above them.
+
+**A self-cascoded IREF reference could not saturate its bottom device.** The
+margin is only the LVT threshold difference less body effect, about 50 mV. The
+reference is a plain diode (W=16 L=4), and its L=4 copies run at a VDS of about
+0.18 V, so they carry about 3% less than IREF. The load runs near 245 uA.
+
+**M3 at L=0.35 had an intrinsic gain near 15.** M2's drain followed VDD by only
+94%, so ripple moved the load current through M2's output conductance. M3 is now
+W=100 L=1. On the way there M2 sat in triode (VSD 0.07 V) until the VBPC diode
+went to L=2.
+
+**The VBPC sink's cascode coupled VDD into VBN.** Its drain follows VDD and its
+overlap capacitance reached the filtered VBN node. It is now W=4 L=0.5.
+
+**startup first took 61 us with a slow drift.** At release, the mirror gates on
+VBN leave triode and dump charge into the 20 pF filter, a 6 mV step that decays
+with the filter's 160 us time constant. A switch now shorts the filter while
+PD_A is high and for about 10 us after it falls (a 66 nA sink discharging
+0.8 pF, then two inverters). startup settles in 15.2 us at tt.
+
+## Slicer
+
+**Starved inverters in pfet_01v8 left the rail at 1.76 V.** With a threshold
+near 1 V the slicer drew only 6 uA. The inverters now use pfet_01v8_lvt units
+of W=32 L=0.5, and the rail sits at 0.85 V at tt, 1.14 V at ss_cold and 0.59 V
+at ff_hot.
+
+**A trip offset made by a width ratio followed n UT and the rail.** It gave
+27 mV at ss_cold and 48 mV at ff_hot. The offset inverter is now matched to the
+main one, on its own 3 pF coupling capacitor, and biased about 20 mV above the
+replica's trip by a VBP-mirrored 0.5 uA through 38 kohm of res_high_po. An equal
+NMOS sink takes that current back out of the reference node.
+
+**A skewed second inverter gave 46% duty at 50 mV.** Its trip was not at the
+first stage's output midpoint. The second stage is now a unit-ratio copy at
+L=0.5 that matches the replica.
+
+**QUAL rose falsely for about 1.5 us after power-down release.** The qualifier's
+input lagged its bias while the rail charged. A blanking delay holds the
+detector's charge node high for about 2 us. At ss_cold the pull-up had to be
+made stronger than the discharge device (pull-up W=1, discharge L=1).
+
+**The QUAL threshold had a mismatch sigma of 3.5 mV.** The W=2 L=0.5 offset
+current source dominated it. That source is now W=8 L=2, and the inverter units
+are larger.
+
+**The QUAL threshold reached 41.6 mV at ff_hot.** The detector's second node is
+slow at a 0.59 V rail and had to swing to mid-rail. A second stage with a weak
+PMOS and a strong LVT NMOS puts that stage's trip low, and the excess above the
+static offset fell to about 6 mV.
+
+**The slicer bench drifted in duty from cycle to cycle.** The input was still
+settling from a 0.5 V step. Rb is now 50 kohm and the duty is read after 3 us.
