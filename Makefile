@@ -12,7 +12,7 @@ TEMP ?= 27
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists build check-corner test osc rneg psr gsup stab startup ipd wake layout lvs pex flow
+.PHONY: all netlists build check-corner test qual-tran osc rneg psr gsup stab startup ipd wake layout lvs pex flow
 
 all: build
 
@@ -54,6 +54,10 @@ osc rneg gsup stab startup ipd: check-corner build
 
 psr: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) ripple --corner $$name
+
+# Gate-level qualifier alone, 68 us, too long for CI
+qual-tran: check-corner build
+	@name=$$($(corner)) && signoff sim benches/long.toml qual_tran --corner $$name
 
 wake layout lvs pex flow:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -25,10 +25,13 @@ xready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 xboost boost 0 0 vdd vdd boost_load sky130_fd_sc_hd__inv_1
 xpda pd_a 0 0 vdd vdd pd_a_load sky130_fd_sc_hd__inv_1
 
+* Tighten the truncation error check and cap the step at 2 ns. With the defaults the
+* flops lose state on some edges and the count jumps (20 ns steps at tt, trtol=7 at ff_hot).
+.option trtol=1
+
 .control
 set num_threads=1
 save v(sclk) v(pd) v(clk_out) v(boost) v(ready) v(pd_a)
-* Keep the step at 2 ns or less, since at 20 ns the flops lose state and the count jumps
 tran 2n 68u
 
 * Preset every time, since a failed measure keeps its old value

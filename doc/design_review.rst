@@ -110,13 +110,18 @@ Second reading
      - A swing detector built as an inverter with an offset trip gives a pulse
        each cycle, while the qualifier clears its count whenever QUAL drops.
      - serious
-     - QUAL is a level. It is held across SCLK periods while the swing stays
-       above the threshold and drops within 2 us after the swing is lost.
-     - slicer block bench, logic bench (QUAL driven as a level).
+     - QUAL is a level. A missing-pulse detector in the slicer holds it
+       across SCLK periods while the swing stays above the threshold, and
+       drops it within 2 us after the swing is lost.
+     - Own rows qual_threshold, qual_level and qual_drop on the slicer bench
+       at every corner. The logic bench drives QUAL as a level.
    * - 2
      - Without C0 in the gsup bench, C3 falls to about 0.2 pF and the bench
        reads about 30% low, so a 12 uA/V core passes.
      - serious
      - The gsup bench carries C0 and the pad and board capacitances, as the
-       rneg bench does.
-     - gsup bench.
+       rneg bench does. A scratch copy of the bench without C0 read higher,
+       not lower, on this core (8.08 against 5.45 uA/V at tt, 6.52 against
+       6.29 uA/V at ss_hot), so the case's direction does not hold here, but
+       the bench keeps the real crystal's C0.
+     - gsup bench at every corner.

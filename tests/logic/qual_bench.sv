@@ -135,6 +135,22 @@ module qual_bench;
         if (!released_seen) fail("no release within 200 us");
     endtask
 
+    // Stop the crystal after release, with SCLK high or low, then power down
+    task automatic stop_crystal(bit high, string label);
+        power_up();
+        wait_release();
+        if (high)
+            @(posedge SCLK);
+        else
+            @(negedge SCLK);
+        #10ns;
+        running = 1'b0;
+        alive = 1'b0;
+        #200ns;
+        power_down(DEAD_LIMIT, label);
+        alive = 1'b1;
+    endtask
+
     task automatic wait_qualified(int edges);
         fork
             wait (qualified == edges);
@@ -219,25 +235,8 @@ module qual_bench;
 
         // Power down with a dead crystal
         $display("dead crystal");
-        power_up();
-        wait_release();
-        @(posedge SCLK);
-        #10ns;
-        running = 1'b0;
-        alive = 1'b0;
-        #200ns;
-        power_down(DEAD_LIMIT, "SCLK stopped high");
-        alive = 1'b1;
-
-        power_up();
-        wait_release();
-        @(negedge SCLK);
-        #10ns;
-        running = 1'b0;
-        alive = 1'b0;
-        #200ns;
-        power_down(DEAD_LIMIT, "SCLK stopped low");
-        alive = 1'b1;
+        stop_crystal(1'b1, "SCLK stopped high");
+        stop_crystal(1'b0, "SCLK stopped low");
 
         power_up();
         wait_release();

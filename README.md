@@ -45,7 +45,38 @@ so that the last CLK_OUT pulse is whole, and then the analog powers down.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `make test` run (`signoff run signoff/radiant-quartz.toml`)
+on 2026-12-25. They are schematic figures, with junction areas and estimated wire
+loads. The core is not drawn yet, so no figure is extracted. Worst is the worst
+corner or mismatch sample.
+
+| Row | Limit | Worst | Range over corners | Where |
+|---|---|---|---|---|
+| Negative resistance at 16 MHz | >= 300 ohm | 456 ohm | 456 to 596 ohm | ss_hot |
+| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 449 ohm | 449 to 606 ohm | ss_hot, sample 12 |
+| Supply to bias current at 1 MHz | <= 10 uA/V | 6.53 uA/V | 5.07 to 6.53 uA/V | ss_cold |
+| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.623 ns | 0.447 to 0.623 ns | ff_hot |
+| CLK_OUT duty cycle | 45 to 55% | 49.27% | 49.27 to 49.70% | ss_cold |
+| Power-down current, logic included | <= 1 uA | 0.118 uA | | ff_hot only |
+| Running supply current | <= 600 uA | 306.5 uA | | tt only |
+| Whole macro releases CLK_OUT | 1 | 1 | 1 at every corner | |
+| Self-bias start-up | <= 100 us | 19.1 us | 12.8 to 19.1 us | |
+| Ringing 1 us after a kick | <= 0.1 | 8.7e-5 | 4.2e-5 to 8.7e-5 | |
+| QUAL threshold (own row) | 20 to 40 mV | | 23.5 to 34.4 mV | |
+| QUAL drop after the swing stops (own row) | <= 2 us | 0.79 us | 0.39 to 0.79 us | |
+| Logic reset test and bench | 0 unknown, 0 failed | 0, 0 | | Icarus, RTL and gate level |
+
+The wake-up row and the model's agreement wait for the real-number model, and
+the three flow rows wait for the OpenROAD flow script. They stand in
+`signoff/pending` with every other part that is not built yet. The stretch row
+on period modulation is missed at three corners (0.447 to 0.623 ns against
+0.5 ns).
+
+In the osc bench the qualifier's registers run in Icarus through ngspice's
+d_cosim, because the gate-level qualifier alone took 47 CPU minutes a corner
+there. The clock gate and the drivers of BOOST, PD_A and READY stay kit cells,
+and the ipd bench runs the logic as transistors. The design notes give the
+times.
 
 ## Use
 
@@ -61,7 +92,11 @@ every failure stands in `signoff/pending`.
 | `make rneg CORNER=ss TEMP=85` | negative resistance between XIN and XOUT at one corner |
 | `make psr CORNER=ff TEMP=85` | CLK_OUT period under 60 mV of 1 MHz supply ripple at one corner |
 | `make model-test` | Icarus reset test, self-checking bench and Verilator lint of the qualifier |
+| `make qual-tran CORNER=tt TEMP=27` | the gate-level qualifier alone as transistors, 68 us (about 20 CPU minutes) |
 | `make test` | builds everything, runs the project's tests, then `signoff run signoff/radiant-quartz.toml` |
+
+`make wake`, `make layout lvs pex` and `make flow` are not built yet and stop
+with a message that points to `signoff/pending`.
 
 The corners are tt (27 C), ss 85 C, ss -40 C and ff 85 C. The slow corners run
 at 1.62 V and the fast one at 1.98 V.

@@ -63,3 +63,48 @@ static offset fell to about 6 mV.
 
 **The slicer bench drifted in duty from cycle to cycle.** The input was still
 settling from a 0.5 V step. Rb is now 50 kohm and the duty is read after 3 us.
+
+## Qualifier logic
+
+**The gate-level counter miscounted in ngspice.** With 20 ns steps at tt,
+BOOST fell after 1013 edges, and with 2 ns steps and the default trtol of 7 at
+ff_hot the count jumped backwards (15 to 4, 23 to 20). The ff Liberty hold time
+is about 0.02 ns, well below clock-to-Q, so this is the time-step control
+letting the flops lose state, not a hold fault in the netlist. Any deck that
+clocks the gate-level qualifier sets `.option trtol=1` and steps of at most
+2 ns. With that, qual_tran counts exactly 1024 and 1056 edges at tt and ff_hot.
+An early whole-macro run with the default settings released CLK_OUT 10.5 us
+after power-down release, for the same reason.
+
+**Icarus 13 read time literals in a parameter port list as zero.** The
+stimulus module's delays became 0. Its parameters are now plain nanoseconds.
+
+**dfflibmap put one reset inverter on each flop.** Running `dfflegalize` to
+active-low resets before mapping took the design from 66 to 63 cells.
+
+**ABC picked lpflow_isobufsrc cells, which need their own supplies.** Synthesis
+now passes `-dont_use *lpflow*`.
+
+**signoff does not supply the kit cells inside a `netlist` cell.** The
+qualifier's transistor netlist is given to signoff under the `schematic` key,
+which resolves the kit cells it instances.
+
+## Simulation time
+
+The plan allows the osc bench 30 CPU minutes a corner. The first whole-macro
+run, with the qualifier as 735 transistors, took 47 min 26 s of CPU for 100 us
+at tt (`signoff sim`, one thread). The osc bench therefore runs the qualifier's
+registers in Icarus through ngspice's d_cosim, and keeps the clock gate and the
+drivers of BOOST, PD_A and READY as kit cells. ipd still runs the logic as
+transistors.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| osc, registers in d_cosim (`signoff sim`, user time) | 8 min 58 s | 9 min 21 s | 9 min 21 s |
+| osc, qualifier as transistors (`signoff sim`, user time) | 47 min 26 s | not run | not run |
+| qual_tran, qualifier alone as transistors, 68 us | 21 min 1 s | 12 min 36 s | 22 min 9 s |
+
+The qual_tran ss_cold time is from a run before `trtol=1`, whose counts were
+already exact. qual_tran is too long for CI and runs by hand with
+`make qual-tran CORNER=... TEMP=...`. A whole `make test` took 12 min 45 s of
+wall time and 57 min of CPU on 8 cores.
