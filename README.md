@@ -73,8 +73,8 @@ on period modulation is missed at three corners (0.447 to 0.623 ns against
 0.5 ns).
 
 In the osc bench the qualifier's registers run in Icarus through ngspice's
-d_cosim, because the gate-level qualifier alone took 47 CPU minutes a corner
-there. The clock gate and the drivers of BOOST, PD_A and READY stay kit cells,
+d_cosim, because the whole macro with the gate-level qualifier took 47 CPU
+minutes at tt. The clock gate and the drivers of BOOST, PD_A and READY stay kit cells,
 and the ipd bench runs the logic as transistors. The design notes give the
 times.
 

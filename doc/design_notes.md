@@ -1,8 +1,10 @@
 # Design notes
 
 Each entry is a design failure met while building the first cut, with its cause
-and the fix. Figures are from schematic runs at the corner named, with the
-project's benches unless a scratch deck is named.
+and the fix. The figures in each entry come from development runs of the
+schematic (`signoff sim` of the project's bench at the corner named, on the
+design as it was before the fix). Figures after a fix are from the whole
+`make test` run of 2026-12-25 unless another run is named.
 
 ## Bias and amplifier
 
@@ -28,14 +30,15 @@ overlap capacitance reached the filtered VBN node. It is now W=4 L=0.5.
 VBN leave triode and dump charge into the 20 pF filter, a 6 mV step that decays
 with the filter's 160 us time constant. A switch now shorts the filter while
 PD_A is high and for about 10 us after it falls (a 66 nA sink discharging
-0.8 pF, then two inverters). startup settles in 15.2 us at tt.
+0.8 pF, then two inverters). startup now settles in 12.8 to 19.1 us over the
+four corners.
 
 ## Slicer
 
 **Starved inverters in pfet_01v8 left the rail at 1.76 V.** With a threshold
 near 1 V the slicer drew only 6 uA. The inverters now use pfet_01v8_lvt units
 of W=32 L=0.5, and the rail sits at 0.85 V at tt, 1.14 V at ss_cold and 0.59 V
-at ff_hot.
+at ff_hot (slicer bench, development run).
 
 **A trip offset made by a width ratio followed n UT and the rail.** It gave
 27 mV at ss_cold and 48 mV at ff_hot. The offset inverter is now matched to the
@@ -59,7 +62,7 @@ are larger.
 **The QUAL threshold reached 41.6 mV at ff_hot.** The detector's second node is
 slow at a 0.59 V rail and had to swing to mid-rail. A second stage with a weak
 PMOS and a strong LVT NMOS puts that stage's trip low, and the excess above the
-static offset fell to about 6 mV.
+static offset fell to about 6 mV (slicer bench, development run).
 
 **The slicer bench drifted in duty from cycle to cycle.** The input was still
 settling from a 0.5 V step. Rb is now 50 kohm and the duty is read after 3 us.
