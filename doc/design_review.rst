@@ -121,7 +121,7 @@ Second reading
      - serious
      - The gsup bench carries C0 and the pad and board capacitances, as the
        rneg bench does. A scratch copy of the bench without C0 read higher,
-       not lower, on this core (8.08 against 5.45 uA/V at tt, 6.52 against
-       6.29 uA/V at ss_hot), so the case's direction does not hold here, but
+       not lower, on this core (schematic, ``signoff sim`` on 2026-12-25:
+       8.08 against 5.45 uA/V at tt, 6.52 against 6.29 uA/V at ss_hot), so the case's direction does not hold here, but
        the bench keeps the real crystal's C0.
      - gsup bench at every corner.
