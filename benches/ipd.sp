@@ -1,5 +1,6 @@
 ipd: whole macro held in power-down
 .include $ROOT/spice/xo_core.spice
+.include $ROOT/spice/xo_wires.spice
 .include $ROOT/spice/radiant_quartz.spice
 .include $ROOT/benches/lib/board.spice
 

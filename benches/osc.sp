@@ -1,5 +1,6 @@
 osc: whole macro from power-down release, crystal precharged
 .include $ROOT/spice/xo_core.spice
+.include $ROOT/spice/xo_wires.spice
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice
 .include $ROOT/benches/lib/board.spice
 .param xtal_vpre=2000

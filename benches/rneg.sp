@@ -1,12 +1,18 @@
 rneg: negative resistance between XIN and XOUT at 16 MHz, boost low and high
 .include $ROOT/spice/xo_core.spice
+.include $ROOT/spice/xo_wires.spice
 .include $ROOT/benches/lib/board.spice
+
+* Pin loads as netlisted, for runs where they are not listed cells
+.include $ROOT/build/xschem/xo_caps.spice
+.include $ROOT/build/xschem/xo_slicer.spice
 
 * Core with its pin loads, C0 and a current drive between the pins
 .subckt rneg_fixture vdd vss boost_drive
 xref vdd iref bench_iref
 vsense vssa vss 0
 xcore vdd vss vssa iref pd_a boost xin xout vbp xo_core
+xwires xin xout vss xo_pin_wires
 xcaps xin xout vss xo_caps
 xslicer vdd vss xin vbp pd_a sclk qual xo_slicer
 csclk sclk vss 5f
@@ -34,10 +40,11 @@ let vxin = v(xlow.xin)
 let vxout = v(xlow.xout)
 let iamp = v.xlow.vsense#branch
 let iamp_boost = v.xhigh.vsense#branch
-let vsd_m2 = vdd_op - v(xlow.xcore.xamp.n2)
-let vsd_m3 = v(xlow.xcore.xamp.n2) - vxout
-let vds_mn1 = v(xlow.xcore.xbias.x1)
-let vds_mnc1 = v(xlow.vbp) - v(xlow.xcore.xbias.x1)
+* The core is the extracted flat netlist, so inner nets carry flat names
+let vsd_m2 = vdd_op - v(xlow.xcore.xamp_n2)
+let vsd_m3 = v(xlow.xcore.xamp_n2) - vxout
+let vds_mn1 = v(xlow.xcore.xbias_x1)
+let vds_mnc1 = v(xlow.vbp) - v(xlow.xcore.xbias_x1)
 let vbp_op = v(xlow.vbp)
 
 * Check that the point is the self-biased one
