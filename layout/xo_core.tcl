@@ -399,7 +399,7 @@ load xo_core
 select top cell
 erase checkpaint
 select top cell
-puts "xo_core size [box width] x [box height] internal units"
+puts "xo_core size [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 set root [pwd]
 cd $out
 save xo_core
