@@ -6,7 +6,7 @@ drc off
 snap internal
 set devices 0
 
-# Paint helpers in microns
+# Paint in microns
 proc u {v} { return [expr {int(round($v * 200.0))}] }
 proc rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
@@ -35,7 +35,7 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Net order for buses and channel tracks: supplies and XOUT far from VBN, VBNC and VBPC
+# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
 set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
 proc sorted {nets} {
     global order
@@ -46,7 +46,7 @@ proc sorted {nets} {
     return $result
 }
 
-# Row geometry: source/drain buses below the diffusion, gate buses above
+# Size a row: source and drain buses below the diffusion, gate buses above
 proc row_nets {pieces} {
     set sd {}; set gates {}; set wmax 0
     foreach piece $pieces {
@@ -97,7 +97,7 @@ proc row {side x0 ybase pieces} {
     }
 }
 
-# Tap strip and tap ring of diffusion, contacts, local interconnect and metal 1
+# Draw tap strips and rings
 proc tap_strip {x1 x2 y diff cont metal} {
     rect $diff $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
     rect $cont [expr {$x1+0.3}] [expr {$y-0.085}] [expr {$x2-0.3}] [expr {$y+0.085}]
@@ -123,7 +123,8 @@ proc ring {x1 y1 x2 y2 diff cont} {
 
 load xo_core_build
 
-# PMOS mirror: 5 x 41 units of two 4 um fingers, point-symmetric about the centre unit
+# List the PMOS mirror: 5 x 41 units of two 4 um fingers, point-symmetric about the
+# centre unit, with MP1 as a cross round the centre and M2 on every fourth pair
 set slots [lrepeat 205 NB]
 lset slots 102 P1
 set pairs {}
@@ -144,7 +145,7 @@ for {set r 0} {$r < 5} {incr r} {
     lappend mirror_rows [list [list sky130_fd_pr__pfet_01v8 4 0.5 84 $cols $gates]]
 }
 
-# PMOS cascodes: MPC1, then M3 and M3B sharing XOUT drains
+# List the PMOS cascodes: MPC1, then M3 and M3B sharing XOUT drains
 set n2_slots {2 6 10 13 17}
 set cols {XOUT}; set gates {}
 for {set i 0} {$i < 20} {incr i} {
@@ -155,7 +156,7 @@ set cascode_row [list \
     [list sky130_fd_pr__pfet_01v8_lvt 10 1 1 {P1 VBP} {VBPC}] \
     [list sky130_fd_pr__pfet_01v8_lvt 10 1 40 $cols $gates]]
 
-# Small PMOS of the bias and boost switches
+# List the small PMOS of the bias and the boost switches
 set pmos_small [list \
     {sky130_fd_pr__pfet_01v8_lvt 1 2 1 {VBPC VDD} {VBPC}} \
     {sky130_fd_pr__pfet_01v8_lvt 1 2 1 {VBNC VDD} {VBPC}} \
@@ -169,7 +170,7 @@ set pmos_small [list \
     {sky130_fd_pr__pfet_01v8 1 0.15 1 {VBPCB VDD} {BOOST}} \
     {sky130_fd_pr__pfet_01v8 1 0.15 1 {BOOST_B VDD} {BOOST}}]
 
-# Amplifier row: M1 and M1B sharing XOUT drains, then the boost switches
+# List the amplifier row: M1 and M1B sharing XOUT drains, then the boost switches
 set m1_slots {2 6 9 13}
 set cols {XOUT}; set gates {}
 for {set i 0} {$i < 16} {incr i} {
@@ -182,7 +183,8 @@ for {set i 0} {$i < 12} {incr i} {
     lappend amp_row {sky130_fd_pr__nfet_01v8 10 0.15 1 {SB VSSA} {BOOST}}
 }
 
-# NMOS bias mirror: 14 drain columns of two 4 um fingers, point-symmetric, with MNR at one end
+# List the NMOS bias mirror: 14 drain columns of two 4 um fingers, point-symmetric,
+# with MNR as one finger at the end of the lower row
 set lower {X1 IREF X1 XS2 X1 X1 X1}
 set bias_rows {}
 foreach half {0 1} {
@@ -201,7 +203,7 @@ foreach half {0 1} {
     }
 }
 
-# NMOS cascodes and small NMOS
+# List the NMOS cascodes and small NMOS
 set nmos_cascode [list \
     {sky130_fd_pr__nfet_01v8_lvt 8 1 5 {X1 VBP X1 VBP X1 VBP} {VBNC VBNC VBNC VBNC VBNC}} \
     {sky130_fd_pr__nfet_01v8_lvt 8 1 1 {XR VBNC} {VBNC}} \
@@ -220,7 +222,7 @@ set nmos_small [list \
     {sky130_fd_pr__nfet_01v8 1 0.15 1 {VBPCB VBPC} {BOOST}} \
     {sky130_fd_pr__nfet_01v8 0.5 0.15 1 {VSS BOOST_B} {BOOST}}]
 
-# Floorplan
+# Set the floorplan: PMOS left, track channel in the middle, NMOS right, filter below
 set left_rows [list $pmos_small $cascode_row {*}$mirror_rows]
 set right_rows [list $amp_row {*}$bias_rows $nmos_cascode $nmos_small]
 set ytop 176.0
@@ -247,7 +249,7 @@ foreach key [array names buses] { foreach x $buses($key) { if {$x > $right_end} 
 ring 104.6 72.0 [expr {$right_end + 2.0}] [expr {$right_top + 1.4}] psd psc
 foreach yt $rowtaps(R) { tap_strip 104.6 [expr {$right_end + 2.0}] $yt psd psc 0 }
 
-# Tracks for nets on more than one bus, on ports and on capacitors
+# Give a track to each net on more than one bus, on a port or on a capacitor
 set ports {VSSA IREF PD_A BOOST XIN XOUT VBP}
 set count [dict create]
 foreach key [array names buses] { dict incr count [lindex [split $key ,] 0] }
@@ -289,7 +291,7 @@ foreach key [array names buses] {
     if {$net eq "VSS" && $side eq "R"} { via1 104.9 $yb }
 }
 
-# Filter capacitor XCFL over the resistor, CDLY beside it, on one VSS plate
+# Draw XCFL over the resistor and CDLY beside it, on one VSS plate
 set ymim 33.6
 for {set c 0} {$c < 5} {incr c} {
     device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 2} [expr {16.5 + 33.0*$c}] $ymim
@@ -316,15 +318,16 @@ via3 $track(VBN) 66.8
 lappend span(VBN) 66.8
 lappend span(VSS) 64.5
 
-# Filter resistor: five equal snakes of 28 legs under XCFL, ends at the bottom
-set rparams {l 57.165 nx 28 snake 1 guard 0}
+# Draw the filter resistor as five equal snakes under XCFL, ends at the bottom
+set rlength 57.08
+set rparams [list l $rlength nx 28 snake 1 guard 0]
 set legs {}
 for {set s 0} {$s < 5} {incr s} {
     set xs [expr {14.38 + $s*24.26}]
     device sky130_fd_pr__res_high_po_0p35 $rparams $xs $ymim
     lappend legs [list [expr {$xs - 11.205}] [expr {$xs + 11.205}]]
 }
-set ycont [expr {$ymim - 28.5825}]
+set ycont [expr {$ymim - $rlength/2.0}]
 proc res_end {x y} {
     rect mcon [expr {$x-0.085}] [expr {$y+0.3}] [expr {$x+0.085}] [expr {$y+1.86}]
     rect m1 [expr {$x-0.145}] [expr {$y+0.27}] [expr {$x+0.145}] [expr {$y+1.89}]
@@ -334,14 +337,14 @@ for {set s 0} {$s < 4} {incr s} {
     rect m1 [expr {[lindex $legs $s 1] - 0.145}] [expr {$ycont+0.8}] [expr {[lindex $legs [expr {$s+1}] 0] + 0.145}] [expr {$ycont+1.3}]
 }
 
-# Feedback resistor Rf under the fifth column
+# Draw Rf under the fifth column
 set xrf 148.5
 device sky130_fd_pr__res_high_po_0p35 {l 50.3 nx 10 snake 1 guard 0} $xrf $ymim
 set yrf [expr {$ymim - 25.15}]
 res_end [expr {$xrf - 3.735}] $yrf
 res_end [expr {$xrf + 3.735}] $yrf
 
-# Leads from the resistor ends to the channel under the plate
+# Run leads from the resistor ends to the channel under the plate
 proc lead {net xend yend ylead} {
     global track span
     rect m1 [expr {$xend-0.145}] [expr {$ylead-0.16}] [expr {$xend+0.145}] [expr {$yend+1.0}]
@@ -356,7 +359,7 @@ lead VBN [lindex $legs 4 1] $ycont 1.0
 lead XIN [expr {$xrf - 3.735}] $yrf 1.9
 lead XOUT [expr {$xrf + 3.735}] $yrf 2.8
 
-# Bypass capacitors over the PMOS n-well, VDD plates tied to the top strap
+# Draw the VBP and VBPC bypasses over the PMOS n-well, never over the resistor
 set ybypass [expr {$left_top - 30.0}]
 device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 2} 17.5 $ybypass
 device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1} 51.5 [expr {$ybypass + 15.4}]
@@ -377,7 +380,7 @@ via4 $track(VBP) [expr {$ytop - 7.5}]
 via3 $track(VBP) [expr {$ytop - 7.5}]
 lappend span(VBP) [expr {$ytop - 7.5}]
 
-# Tracks, ports and supply straps
+# Draw tracks, ports and supply straps
 foreach n $tracknets {
     set ys [lsort -real $span($n)]
     set ya [expr {[lindex $ys 0] - 0.25}]
