@@ -319,7 +319,7 @@ lappend span(VBN) 66.8
 lappend span(VSS) 64.5
 
 # Draw the filter resistor as five equal snakes under XCFL, ends at the bottom
-set rlength 57.08
+set rlength 57.12
 set rparams [list l $rlength nx 28 snake 1 guard 0]
 set legs {}
 for {set s 0} {$s < 5} {incr s} {
