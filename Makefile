@@ -6,6 +6,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CONFIG := signoff/radiant-quartz.toml
+CORE_CONFIG := signoff/xo_core.toml
 CORNER ?= tt
 TEMP ?= 27
 
@@ -41,8 +42,8 @@ $(BUILD)/qual/xo_qual_cosim.vvp: benches/lib/xo_qual_cosim.sv rtl/xo_qual.sv
 
 # Map CORNER and TEMP onto the specification's corners
 corner = case "$(CORNER):$(TEMP)" in \
-	tt:27) echo tt ;; ss:85) echo ss_hot ;; ss:-40) echo ss_cold ;; ff:85) echo ff_hot ;; \
-	*) echo "unknown corner CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss 85, ss -40 or ff 85" >&2; exit 1 ;; \
+	tt:27) echo tt ;; ss:85) echo ss_hot ;; ss:-40) echo ss_cold ;; ff:85) echo ff_hot ;; fs:85) echo fs_hot ;; \
+	*) echo "unknown corner CORNER=$(CORNER) TEMP=$(TEMP); use tt 27, ss 85, ss -40, ff 85 or fs 85" >&2; exit 1 ;; \
 	esac
 
 # One bench at one corner
@@ -68,5 +69,7 @@ test: build
 	python3 -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@echo "== signoff run"
+	@echo "== signoff run, drawn core"
+	signoff run $(CORE_CONFIG)
+	@echo "== signoff run, whole macro"
 	signoff run $(CONFIG)
