@@ -1,5 +1,9 @@
 qualifier at transistor level from PD release
 
+* Include the gates rather than list xo_qual in the configuration, since a listed
+* cell hides the extracted layouts of the kit cells under it.
+.include $ROOT/build/qual/xo_qual.spice
+
 * Supplies
 vdd vdd 0 {vdd}
 .csparam vhalf = {vdd / 2}
@@ -24,10 +28,6 @@ cload clk_out 0 100f
 xready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 xboost boost 0 0 vdd vdd boost_load sky130_fd_sc_hd__inv_1
 xpda pd_a 0 0 vdd vdd pd_a_load sky130_fd_sc_hd__inv_1
-
-* Tighten the truncation error check and cap the step at 2 ns. With the defaults the
-* flops lose state on some edges and the count jumps (20 ns steps at tt, trtol=7 at ff_hot).
-.option trtol=1
 
 .control
 set num_threads=1
