@@ -3,10 +3,11 @@ osc: whole macro from power-down release, crystal precharged near the QUAL thres
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice
 .include $ROOT/benches/lib/board.spice
 
-* Precharge the crystal to a tenth of full swing, which leaves XIN below the QUAL
-* threshold once self-bias settles. The tank alone rings for about 1 ms at a Q of
-* 50,000, so a full-swing precharge would release a macro whose amplifier has no gain.
-.param xtal_vpre=200
+* Precharge the crystal to a twentieth of full swing, which leaves XIN at about half
+* the QUAL threshold once self-bias settles. The tank alone rings for about 1 ms at a
+* Q of 50,000, so a larger precharge qualifies a macro whose amplifier has no gain
+* (a tenth did at ff_hot).
+.param xtal_vpre=100
 
 * supply, macro current read in vmacro
 vsupply vdd 0 {vdd}
@@ -28,7 +29,7 @@ xpdbuf pd_drive 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(clk_out) v(ready) v(vdd) v(xin) i(vmacro) v(xdut.qual)
-tran 0.2n 130u 0 0.5n
+tran 0.2n 170u 0 0.5n
 let t_stop = time[length(time) - 1]
 let half = v(vdd)[0] / 2
 let level_low = v(vdd)[0] / 4
