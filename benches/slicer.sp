@@ -1,4 +1,4 @@
-Slicer and swing qualifier block bench
+Slicer block bench
 
 .param vcm=0.75
 .param amp_start=0.5 amp_end=0.5
@@ -103,64 +103,6 @@ let n1 = floor(3e-6/tstep)
 let n2 = n1 + 12*floor(period/tstep) - 1
 let xamp = (vecmax(v(xin)[n1,n2]) - vecmin(v(xin)[n1,n2]))/2
 echo "xin_amp_small_v = $&xamp"
-let xscale = xamp/0.05
-set xin_scale = "$&xscale"
-destroy all
-
-* Ramp the swing to find the qualifier threshold
-echo "slicer: swing ramp 5 to 60 mV"
-alterparam amp_start=0.005
-alterparam amp_end=0.06
-alterparam t_on=1u
-alterparam t_ramp=20u
-reset
-tran 0.1n 21u 0 0.5n
-let vhalf = v(vdds)[0]/2
-let qual_rise_s = -1
-meas tran qual_rise_s when v(qual)=vhalf rise=last
-let qual_early_max_v = 1e3
-meas tran qual_early_max_v max v(qual) from=0 to=3e-6
-let qual_first_rise_s = -1
-meas tran qual_first_rise_s when v(qual)=vhalf rise=1
-set threshold_mv = -1
-if qual_rise_s > 1.01e-6
-  let thr = 1e3*$xin_scale*(0.005 + 0.055*(qual_rise_s - 1e-6)/20e-6)
-  let spread = 1e3*$xin_scale*0.055*(qual_rise_s - qual_first_rise_s)/20e-6
-  set threshold_mv = "$&thr"
-  echo "qual_chatter_mv = $&spread"
-end
-echo "qual_threshold_mv = $threshold_mv"
-destroy all
-
-* Hold twice the threshold for 6 us, then stop the swing
-echo "slicer: hold at twice the threshold, then stop"
-let hold = 2e-3*$threshold_mv/$xin_scale
-if hold < 0
-  let hold = 0.08
-end
-alterparam amp_start=$&hold
-alterparam amp_end=$&hold
-alterparam t_on=3u
-alterparam t_ramp=0.1u
-alterparam t_stop=9u
-reset
-tran 0.1n 12u 0 0.5n
-let vhalf = v(vdds)[0]/2
-let qual_hold_min_v = -1
-meas tran qual_hold_min_v min v(qual) from=4e-6 to=9e-6
-if qual_hold_min_v > vhalf
-  echo "qual_held = 1"
-else
-  echo "qual_held = 0"
-end
-let qual_fall_s = -1
-meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9e-6
-if qual_fall_s > 9e-6
-  let drop = 1e6*(qual_fall_s - 9e-6)
-  echo "qual_drop_us = $&drop"
-else
-  echo "qual_drop_us = 1e3"
-end
 destroy all
 
 * Hold power-down with the pins at VSS

@@ -4,36 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Clock slicer and swing qualifier} -400 -820 0 0 0.4 0.4 {}
-T {Four 5 uA units of the VBP contract feed
-the starved rail. The switch sits on the drain
-side, so the source stays at VDD and power-down
-leaves two off devices in series} -100 -760 0 0 0.2 0.2 {}
-T {3.2 pF to VSS holds the trip point off
-VDD and supplies the edge current} 640 -640 0 0 0.2 0.2 {}
-T {Cc 3 pF with Rb 50k puts the high-pass
-corner near 1 MHz, with under 10% lost
-to the gate load} -100 -480 0 0 0.2 0.2 {}
-T {Replica (two units), slicer and offset inverter
-share one lvt unit of W 32 L 0.5, which keeps
-trip mismatch near 1.5 mV. Pmos wells sit on
-RAIL so that the trip ignores VDD} 380 -500 0 0 0.2 0.2 {}
-T {Second stages are unit ratio at L 0.5
-so their trip matches the replica} 780 -380 0 0 0.2 0.2 {}
-T {Weak pmos puts this trip low, so a
-pulse needs little swing at OQ} 1380 -380 0 0 0.2 0.2 {}
-T {INQ sits about 20 mV above the trip, from
-MOFF (W 8 L 2, 0.5 uA) through ROFF (38k).
-MOFD and the nmos mirror take the same
-current back out of REF, so the slicer
-bias does not move} 1400 -720 0 0 0.2 0.2 {}
-T {Cross-coupled shift from RAIL to VDD.
-MLR sets its state in power-down} -100 -60 0 0 0.2 0.2 {}
-T {Negative XIN peaks past the offset discharge CHG.
-MCHG recharges 60 fF at about 100 nA, so QUAL
-falls about 0.5 us after the last pulse} 560 -60 0 0 0.2 0.2 {}
-T {DLY keeps CHG high for about 2 us after
-release, while IN and INQ settle} 1380 -60 0 0 0.2 0.2 {}
+T {Clock slicer and swing qualifier} -400 -860 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -640 0 0 {name=p3 lab=XIN}
@@ -41,10 +12,11 @@ C {devices/iopin.sym} -400 -610 0 0 {name=p4 lab=VBP}
 C {devices/iopin.sym} -400 -580 0 0 {name=p5 lab=PD_A}
 C {devices/iopin.sym} -400 -550 0 0 {name=p6 lab=SCLK}
 C {devices/iopin.sym} -400 -520 0 0 {name=p7 lab=QUAL}
+T {Six 5 uA units of the VBP contract feed the rail,\nso the qualifier's first stage has the gm that keeps\nits threshold near the offset. The switch sits on the\ndrain side, so power-down leaves two off devices} -100 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MSRC
 L=0.5
-W=32
-nf=4
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,9 +67,11 @@ C {devices/lab_pin.sym} 420 -630 0 1 {name=l9 lab=RAIL}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l10 lab=PD_A}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l12 lab=VSS}
+T {3.2 pF to VSS holds the trip point off\nVDD and supplies the edge current} 640 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CRAIL model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l13 lab=RAIL}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l14 lab=VSS}
+T {Cc 3 pF with Rb 50k puts the high-pass\ncorner near 1 MHz} -100 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CC model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l15 lab=XIN}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l16 lab=IN}
@@ -110,10 +84,11 @@ mult=1}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l17 lab=IN}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l18 lab=REF}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l19 lab=VSS}
+T {Replica, slicer and qualifier stages use one lvt finger\nof W 8 L 0.75. The area holds the trip mismatch near\n1 mV sigma. Pmos wells sit on RAIL so that the trip ignores VDD} 360 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MPR
-L=0.5
-W=64
-nf=8
+L=0.75
+W=96
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,9 +104,9 @@ C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=REF}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l22 lab=REF}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l23 lab=RAIL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -150 0 0 {name=MNR
-L=0.5
-W=64
-nf=8
+L=0.75
+W=96
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,9 +122,9 @@ C {devices/lab_pin.sym} 380 -150 0 0 {name=l25 lab=REF}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l27 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP1
-L=0.5
-W=32
-nf=4
+L=0.75
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,9 +140,9 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l29 lab=IN}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l30 lab=O1}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l31 lab=RAIL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -150 0 0 {name=MN1
-L=0.5
-W=32
-nf=4
+L=0.75
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,9 +157,10 @@ C {devices/lab_pin.sym} 620 -180 0 1 {name=l32 lab=O1}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l33 lab=IN}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l35 lab=VSS}
+T {One whole finger, since a narrow stage\ntrips 20 mV off the replica} 760 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2
-L=0.5
-W=2
+L=0.75
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,8 +177,8 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l37 lab=O1}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l38 lab=O2}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l39 lab=RAIL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -150 0 0 {name=MN2
-L=0.5
-W=2
+L=0.75
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,8 +194,9 @@ C {devices/lab_pin.sym} 820 -180 0 1 {name=l40 lab=O2}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l41 lab=O1}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l43 lab=VSS}
+T {O3 and O4 drive the level shift in turn:\nO3 opens the mirror side before O4 frees\nthe output. Lvt at L 0.5 keeps drive at a\n0.55 V rail, where short lvt nfets are weak} 960 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MP3
-L=0.35
+L=0.5
 W=2
 nf=1
 mult=1
@@ -236,9 +213,9 @@ C {devices/lab_pin.sym} 1020 -330 0 1 {name=l44 lab=RAIL}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l45 lab=O2}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l46 lab=O3}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l47 lab=RAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MN3
-L=0.15
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=MN3
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -247,17 +224,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -180 0 1 {name=l48 lab=O3}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l49 lab=O2}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MPQ
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MP4
 L=0.5
-W=32
-nf=4
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,13 +246,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l52 lab=RAIL}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l53 lab=INQ}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l54 lab=OQ}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l53 lab=O3}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l54 lab=O4}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l55 lab=RAIL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -150 0 0 {name=MNQ
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -150 0 0 {name=MN4
 L=0.5
-W=32
-nf=4
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -286,174 +263,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -180 0 1 {name=l56 lab=OQ}
-C {devices/lab_pin.sym} 1180 -150 0 0 {name=l57 lab=INQ}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l56 lab=O4}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l57 lab=O3}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MPP
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l60 lab=RAIL}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l61 lab=OQ}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l62 lab=PQB}
-C {devices/lab_pin.sym} 1420 -300 0 1 {name=l63 lab=RAIL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -150 0 0 {name=MNP
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -180 0 1 {name=l64 lab=PQB}
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=l65 lab=OQ}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 1420 -150 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MPA
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 20 0 1 {name=l68 lab=VDD}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l69 lab=LB}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l70 lab=LA}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l71 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 50 0 0 {name=MPB
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 20 0 1 {name=l72 lab=VDD}
-C {devices/lab_pin.sym} 180 50 0 0 {name=l73 lab=LA}
-C {devices/lab_pin.sym} 220 80 0 1 {name=l74 lab=LB}
-C {devices/lab_pin.sym} 220 50 0 1 {name=l75 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNA
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l76 lab=LA}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l77 lab=O3}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l79 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MNB
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l80 lab=LB}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l81 lab=O2}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l83 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MLR
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l109 lab=LB}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l110 lab=PD_A}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPS
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l200 lab=PQ}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l201 lab=PQB}
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l202 lab=RAIL}
-C {devices/lab_pin.sym} 1620 -300 0 1 {name=l203 lab=RAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=MNS
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -180 0 1 {name=l204 lab=PQ}
-C {devices/lab_pin.sym} 1580 -150 0 0 {name=l205 lab=PQB}
-C {devices/lab_pin.sym} 1620 -120 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 1620 -150 0 1 {name=l207 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 50 0 0 {name=MOFF
-L=2
+T {Mirror level shift to VDD. Both output edges are set by\nthe 10 uA tails, not by a latch fighting the rail-level\ngates, so they match at either skew and any rail from\n0.55 to 1.2 V. MPY is 1.5 times MPX to cancel the\nmirror's settling} -100 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MLSP
+L=0.5
 W=8
 nf=1
 mult=1
@@ -466,14 +282,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l208 lab=REFQ}
-C {devices/lab_pin.sym} 980 50 0 0 {name=l209 lab=VBP}
-C {devices/lab_pin.sym} 1020 20 0 1 {name=l210 lab=VDD}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l211 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MOFD
-L=2
+C {devices/lab_pin.sym} 20 20 0 1 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l61 lab=VBP}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l62 lab=LBN}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l63 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MLSN
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l64 lab=LBN}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l65 lab=LBN}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l67 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 50 0 0 {name=MPX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 20 0 1 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 180 50 0 0 {name=l69 lab=LX}
+C {devices/lab_pin.sym} 220 80 0 1 {name=l70 lab=LX}
+C {devices/lab_pin.sym} 220 50 0 1 {name=l71 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MSA
+L=0.5
 W=8
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -481,16 +333,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l212 lab=NSINK}
-C {devices/lab_pin.sym} 1180 50 0 0 {name=l213 lab=VBP}
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l214 lab=VDD}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l215 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNSD
+C {devices/lab_pin.sym} 220 170 0 1 {name=l72 lab=LX}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l73 lab=O3}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l74 lab=TA}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l75 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=MTA
 L=1
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -502,13 +354,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l216 lab=NSINK}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l217 lab=NSINK}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l219 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNSS
+C {devices/lab_pin.sym} 220 320 0 1 {name=l76 lab=TA}
+C {devices/lab_pin.sym} 180 350 0 0 {name=l77 lab=LBN}
+C {devices/lab_pin.sym} 220 380 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l79 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 50 0 0 {name=MPY
+L=0.5
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 20 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 380 50 0 0 {name=l81 lab=LX}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l82 lab=LA}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l83 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MSB
+L=0.5
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l84 lab=LA}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l85 lab=O4}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l86 lab=TB}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=MTB
 L=1
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -520,34 +408,154 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l220 lab=REF}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l221 lab=NSINK}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l222 lab=VSS}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 420 320 0 1 {name=l88 lab=TB}
+C {devices/lab_pin.sym} 380 350 0 0 {name=l89 lab=LBN}
+C {devices/lab_pin.sym} 420 380 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 420 350 0 1 {name=l91 lab=VSS}
+T {LA floats high in power-down. The nor2 input\nbehind the inverter draws nothing then} -100 480 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=xlinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 600 0 0 {name=l92 lab=LA}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l93 lab=LAB}
+C {sky130_stdcells/nor2_1.sym} 200 600 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 140 580 0 0 {name=l94 lab=LAB}
+C {devices/lab_pin.sym} 140 620 0 0 {name=l95 lab=PD_A}
+C {devices/lab_pin.sym} 260 600 0 1 {name=l96 lab=SCLKB}
+C {sky130_stdcells/clkbuf_4.sym} 500 600 0 0 {name=xdrive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 460 600 0 0 {name=l97 lab=SCLKB}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l98 lab=SCLK}
+T {INQ sits about 19 mV above the trip, from MOFF\n(2 uA, same L as the VBP diode, so the ratio holds\nat every skew) through ROFF (6.4k). MOFD and the\nnmos mirror take the same current back out of REF} 1560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CC2 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -630 0 0 {name=l224 lab=XIN}
-C {devices/lab_pin.sym} 1400 -570 0 0 {name=l225 lab=INQ}
-C {sky130_fd_pr/res_high_po.sym} 1600 -600 0 0 {name=RB2 
+C {devices/lab_pin.sym} 1400 -630 0 0 {name=l99 lab=XIN}
+C {devices/lab_pin.sym} 1400 -570 0 0 {name=l100 lab=INQ}
+C {sky130_fd_pr/res_high_po.sym} 1600 -600 0 0 {name=RB2
 W=0.35
 L=53
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1600 -630 0 0 {name=l226 lab=INQ}
-C {devices/lab_pin.sym} 1600 -570 0 0 {name=l227 lab=REFQ}
-C {devices/lab_pin.sym} 1580 -600 0 0 {name=l228 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=ROFF 
+C {devices/lab_pin.sym} 1600 -630 0 0 {name=l101 lab=INQ}
+C {devices/lab_pin.sym} 1600 -570 0 0 {name=l102 lab=REFQ}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=ROFF
 W=0.35
-L=40
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 -630 0 0 {name=l229 lab=REFQ}
-C {devices/lab_pin.sym} 1800 -570 0 0 {name=l230 lab=REF}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 50 0 0 {name=MDLYC
-L=4
-W=0.42
+C {devices/lab_pin.sym} 1800 -630 0 0 {name=l104 lab=REFQ}
+C {devices/lab_pin.sym} 1800 -570 0 0 {name=l105 lab=REF}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MPQ
+L=0.75
+W=48
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l107 lab=RAIL}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l108 lab=INQ}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l109 lab=OQ}
+C {devices/lab_pin.sym} 1420 -300 0 1 {name=l110 lab=RAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -150 0 0 {name=MNQ
+L=0.75
+W=48
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=l111 lab=OQ}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l112 lab=INQ}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l114 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MPP
+L=0.75
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l115 lab=RAIL}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l116 lab=OQ}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l117 lab=PQB}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l118 lab=RAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MNP
+L=0.75
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -180 0 1 {name=l119 lab=PQB}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l120 lab=OQ}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 1620 -150 0 1 {name=l122 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=MPS
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -330 0 1 {name=l123 lab=RAIL}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l124 lab=PQB}
+C {devices/lab_pin.sym} 1820 -270 0 1 {name=l125 lab=PQ}
+C {devices/lab_pin.sym} 1820 -300 0 1 {name=l126 lab=RAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -150 0 0 {name=MNS
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -180 0 1 {name=l127 lab=PQ}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l128 lab=PQB}
+C {devices/lab_pin.sym} 1820 -120 0 1 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 1820 -150 0 1 {name=l130 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 50 0 0 {name=MOFF
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -559,13 +567,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 20 0 1 {name=l300 lab=VDD}
-C {devices/lab_pin.sym} 1380 50 0 0 {name=l301 lab=VBP}
-C {devices/lab_pin.sym} 1420 80 0 1 {name=l302 lab=DLY}
-C {devices/lab_pin.sym} 1420 50 0 1 {name=l303 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MDLYR
-L=0.15
-W=0.42
+C {devices/lab_pin.sym} 1020 20 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 980 50 0 0 {name=l132 lab=VBP}
+C {devices/lab_pin.sym} 1020 80 0 1 {name=l133 lab=REFQ}
+C {devices/lab_pin.sym} 1020 50 0 1 {name=l134 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MOFD
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 20 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 1180 50 0 0 {name=l136 lab=VBP}
+C {devices/lab_pin.sym} 1220 80 0 1 {name=l137 lab=NSINK}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l138 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNSD
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -577,23 +603,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l304 lab=DLY}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l305 lab=PD_A}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l306 lab=VSS}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l307 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=CDLY model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 170 0 0 {name=l308 lab=DLY}
-C {devices/lab_pin.sym} 1600 230 0 0 {name=l309 lab=VSS}
-C {sky130_stdcells/buf_1.sym} 800 400 0 0 {name=xblank VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 400 0 0 {name=l310 lab=DLY}
-C {devices/lab_pin.sym} 840 400 0 1 {name=l311 lab=HOLD}
-C {sky130_stdcells/nor2_1.sym} 200 400 0 0 {name=xgate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 140 380 0 0 {name=l84 lab=LA}
-C {devices/lab_pin.sym} 140 420 0 0 {name=l85 lab=PD_A}
-C {devices/lab_pin.sym} 260 400 0 1 {name=l86 lab=SCLKB}
-C {sky130_stdcells/clkbuf_4.sym} 500 400 0 0 {name=xdrive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 400 0 0 {name=l87 lab=SCLKB}
-C {devices/lab_pin.sym} 540 400 0 1 {name=l88 lab=SCLK}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l139 lab=NSINK}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l140 lab=NSINK}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l142 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNSS
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l143 lab=REF}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l144 lab=NSINK}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l146 lab=VSS}
+T {Negative XIN peaks past the offset discharge CHG.\nMDIS is lvt at L 0.5 so that a rail-level pulse\nstill sinks microamps at fs. MCHG recharges 60 fF\nat about 100 nA, so QUAL falls about 0.5 us after\nthe last pulse} 560 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 50 0 0 {name=MCHG
 L=4
 W=0.42
@@ -608,10 +640,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 20 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l90 lab=VBP}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l91 lab=CHG}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 620 20 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l148 lab=VBP}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l149 lab=CHG}
+C {devices/lab_pin.sym} 620 50 0 1 {name=l150 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 50 0 0 {name=MPU
 L=0.15
 W=1
@@ -626,12 +658,58 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 20 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 780 50 0 0 {name=l94 lab=HOLD}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l95 lab=CHG}
-C {devices/lab_pin.sym} 820 50 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MDIS
-L=1
+C {devices/lab_pin.sym} 820 20 0 1 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 780 50 0 0 {name=l152 lab=HOLD}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l153 lab=CHG}
+C {devices/lab_pin.sym} 820 50 0 1 {name=l154 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MDIS
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l155 lab=CHG}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l156 lab=PQ}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l157 lab=VSS}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l158 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CCHG model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l159 lab=CHG}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l160 lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1000 600 0 0 {name=xqinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 960 600 0 0 {name=l161 lab=CHG}
+C {devices/lab_pin.sym} 1040 600 0 1 {name=l162 lab=QB}
+C {sky130_stdcells/buf_2.sym} 1200 600 0 0 {name=xqbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 600 0 0 {name=l163 lab=QB}
+C {devices/lab_pin.sym} 1240 600 0 1 {name=l164 lab=QUAL}
+T {DLY keeps CHG high for 2 to 3 us after\nrelease, while IN and INQ settle} 1380 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 50 0 0 {name=MDLYC
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 20 0 1 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 1380 50 0 0 {name=l166 lab=VBP}
+C {devices/lab_pin.sym} 1420 80 0 1 {name=l167 lab=DLY}
+C {devices/lab_pin.sym} 1420 50 0 1 {name=l168 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MDLYR
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -644,16 +722,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 1 {name=l97 lab=CHG}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l98 lab=PQ}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CCHG model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l101 lab=CHG}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l102 lab=VSS}
-C {sky130_stdcells/inv_1.sym} 1000 400 0 0 {name=xqinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 960 400 0 0 {name=l105 lab=CHG}
-C {devices/lab_pin.sym} 1040 400 0 1 {name=l106 lab=QB}
-C {sky130_stdcells/buf_2.sym} 1200 400 0 0 {name=xqbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 400 0 0 {name=l107 lab=QB}
-C {devices/lab_pin.sym} 1240 400 0 1 {name=l108 lab=QUAL}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l169 lab=DLY}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l170 lab=PD_A}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=CDLY model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l173 lab=DLY}
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l174 lab=VSS}
+C {sky130_stdcells/buf_1.sym} 800 600 0 0 {name=xblank VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 600 0 0 {name=l175 lab=DLY}
+C {devices/lab_pin.sym} 840 600 0 1 {name=l176 lab=HOLD}

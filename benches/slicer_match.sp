@@ -1,0 +1,137 @@
+Slicer duty at the release swing and swing qualifier, short for mismatch samples
+
+.param vcm=0.75
+.param amp_start=0.06 amp_end=0.06
+.param t_release=0.2u t_on=0.4u t_ramp=1u t_stop=1
+.param freq=16e6 rsource=1k cpin=18p
+.param drive_gain={sqrt(1 + (2*3.14159265*freq*rsource*cpin)**2)}
+
+* supplies, slicer on its own source
+vdds vdds 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+
+* VBP from a 5 uA diode as the bias block gives it
+xdiode vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+ibias vbp 0 5u
+cvbp vddb vbp 1p
+xvbpoff vbp pd_b vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
+* power-down through kit cells
+vpdin pdin 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+xpdbuf pdin vss vss vddb vddb pd_a sky130_fd_sc_hd__buf_2
+xpdinv pd_a vss vss vddb vddb pd_b sky130_fd_sc_hd__inv_1
+
+* crystal pin drive, source scaled so that XIN sees amp
+vamp amp 0 pwl(0 0 {t_on} 0 {t_on + 10n} {amp_start} {t_on + t_ramp} {amp_end} {t_stop} {amp_end} {t_stop + 10n} 0)
+bdrive xs 0 v = {vcm} + {drive_gain}*v(amp)*sin(2*3.14159265*{freq}*time)
+rsource xs xin {rsource}
+cpin xin 0 {cpin}
+
+* block under test and its loads
+xdut vdds vss xin vbp pd_a sclk qual xo_slicer
+csclk sclk 0 10f
+xgate sclk vddb vss vss vddb vddb gclk sky130_fd_sc_hd__dlclkp_1
+cgclk gclk 0 5f
+cqual qual 0 10f
+
+.control
+save v(sclk) v(qual) v(xin) v(vdds)
+let period = 62.5e-9
+let tstep = 0.05e-9
+
+* Run three times the least QUAL threshold, the swing at release
+echo "slicer_match: 60 mV swing"
+tran 0.05n 3u 0 0.25n
+linearize v(sclk) v(xin) v(vdds)
+let vsup = v(vdds)[0]
+let dmin = 1e3
+let dmax = -1e3
+let dsum = 0
+let k = 0
+while k < 12
+  let n1 = floor((2.25e-6 + k*period)/tstep)
+  let n2 = n1 + floor(period/tstep) - 1
+  let dpct = 100*mean(v(sclk)[n1,n2])/vsup
+  let dsum = dsum + dpct
+  if dpct < dmin
+    let dmin = dpct
+  end
+  if dpct > dmax
+    let dmax = dpct
+  end
+  let k = k + 1
+end
+echo "duty_release_pct = $&dmin"
+echo "duty_release_pct = $&dmax"
+let n1 = floor(2.25e-6/tstep)
+let n2 = n1 + 12*floor(period/tstep) - 1
+let xamp = (vecmax(v(xin)[n1,n2]) - vecmin(v(xin)[n1,n2]))/2
+echo "xin_amp_release_v = $&xamp"
+
+* Offset that this duty implies, delay skew included
+let offset = 1e3*xamp*sin(3.14159265*(0.5 - dsum/1200))
+echo "release_offset_mv = $&offset"
+let xscale = xamp/0.06
+set xin_scale = "$&xscale"
+destroy all
+
+* Ramp the swing from 15 to 45 mV to find the qualifier threshold
+echo "slicer_match: swing ramp 15 to 45 mV"
+alterparam amp_start=0.015
+alterparam amp_end=0.045
+alterparam t_on=1u
+alterparam t_ramp=10u
+reset
+tran 0.1n 11u 0 0.5n
+let vhalf = v(vdds)[0]/2
+let qual_rise_s = -1
+meas tran qual_rise_s when v(qual)=vhalf rise=last
+let qual_first_rise_s = -1
+meas tran qual_first_rise_s when v(qual)=vhalf rise=1
+set threshold_mv = -1
+if qual_rise_s > 1.01e-6
+  let thr = 1e3*$xin_scale*(0.015 + 0.03*(qual_rise_s - 1e-6)/10e-6)
+  let spread = 1e3*$xin_scale*0.03*(qual_rise_s - qual_first_rise_s)/10e-6
+  set threshold_mv = "$&thr"
+  echo "qual_chatter_mv = $&spread"
+end
+echo "qual_threshold_mv = $threshold_mv"
+destroy all
+
+* Hold twice the threshold for 6 us, then stop the swing
+echo "slicer_match: hold at twice the threshold, then stop"
+let hold = 2e-3*$threshold_mv/$xin_scale
+if hold < 0
+  let hold = 0.08
+end
+alterparam amp_start=$&hold
+alterparam amp_end=$&hold
+alterparam t_on=3u
+alterparam t_ramp=0.1u
+alterparam t_stop=9u
+reset
+tran 0.1n 11u 0 0.5n
+let vhalf = v(vdds)[0]/2
+let qual_hold_min_v = -1
+meas tran qual_hold_min_v min v(qual) from=4e-6 to=9e-6
+if qual_hold_min_v > vhalf
+  echo "qual_held = 1"
+else
+  echo "qual_held = 0"
+end
+let qual_fall_s = -1
+meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9e-6
+if qual_fall_s > 9e-6
+  let drop = 1e6*(qual_fall_s - 9e-6)
+  echo "qual_drop_us = $&drop"
+else
+  echo "qual_drop_us = 1e3"
+end
+.endc
+
+.end
