@@ -40,7 +40,7 @@ cgclk gclk 0 5f
 cqual qual 0 10f
 
 .control
-save v(sclk) v(qual) v(xin) v(vdds)
+save v(sclk) v(qual) v(xin) v(vdds) v(xdut.hold)
 let period = 62.5e-9
 let tstep = 0.05e-9
 
@@ -80,30 +80,39 @@ let xscale = xamp/0.06
 set xin_scale = "$&xscale"
 destroy all
 
-* Ramp the swing from 15 to 45 mV to find the qualifier threshold
-echo "slicer_match: swing ramp 15 to 45 mV"
-alterparam amp_start=0.015
-alterparam amp_end=0.045
-alterparam t_on=1u
-alterparam t_ramp=10u
+* Ramp the swing from 18 to 42 mV to find the qualifier threshold
+* The swing starts after the qualifier's power-up blanking (up to about 4 us under
+* mismatch), because a swing already on at the blanking's end would read that
+* moment's amplitude as the threshold.
+echo "slicer_match: swing ramp 18 to 42 mV"
+alterparam amp_start=0.018
+alterparam amp_end=0.042
+alterparam t_on=4.8u
+alterparam t_ramp=6u
 reset
-tran 0.1n 11u 0 0.5n
+tran 0.2n 10.8u 0 1n
 let vhalf = v(vdds)[0]/2
+let hold_rise_s = 1
+meas tran hold_rise_s when v(xdut.hold)=vhalf rise=1
 let qual_rise_s = -1
 meas tran qual_rise_s when v(qual)=vhalf rise=last
 let qual_first_rise_s = -1
 meas tran qual_first_rise_s when v(qual)=vhalf rise=1
 set threshold_mv = -1
-if qual_rise_s > 1.01e-6
-  let thr = 1e3*$xin_scale*(0.015 + 0.03*(qual_rise_s - 1e-6)/10e-6)
-  let spread = 1e3*$xin_scale*0.03*(qual_rise_s - qual_first_rise_s)/10e-6
-  set threshold_mv = "$&thr"
-  echo "qual_chatter_mv = $&spread"
+if hold_rise_s > 4.6e-6
+  echo "slicer_match: blanking outlasts the ramp start"
+else
+  if qual_rise_s > 4.8e-6
+    let thr = 1e3*$xin_scale*(0.018 + 0.024*(qual_rise_s - 4.8e-6)/6e-6)
+    let spread = 1e3*$xin_scale*0.024*(qual_rise_s - qual_first_rise_s)/6e-6
+    set threshold_mv = "$&thr"
+    echo "qual_chatter_mv = $&spread"
+  end
 end
 echo "qual_threshold_mv = $threshold_mv"
 destroy all
 
-* Hold twice the threshold for 6 us, then stop the swing
+* Hold twice the threshold for 4 us, then stop the swing
 echo "slicer_match: hold at twice the threshold, then stop"
 let hold = 2e-3*$threshold_mv/$xin_scale
 if hold < 0
@@ -111,23 +120,23 @@ if hold < 0
 end
 alterparam amp_start=$&hold
 alterparam amp_end=$&hold
-alterparam t_on=3u
+alterparam t_on=4.8u
 alterparam t_ramp=0.1u
-alterparam t_stop=9u
+alterparam t_stop=9.6u
 reset
-tran 0.1n 11u 0 0.5n
+tran 0.2n 11.7u 0 1n
 let vhalf = v(vdds)[0]/2
 let qual_hold_min_v = -1
-meas tran qual_hold_min_v min v(qual) from=4e-6 to=9e-6
+meas tran qual_hold_min_v min v(qual) from=5.6e-6 to=9.6e-6
 if qual_hold_min_v > vhalf
   echo "qual_held = 1"
 else
   echo "qual_held = 0"
 end
 let qual_fall_s = -1
-meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9e-6
-if qual_fall_s > 9e-6
-  let drop = 1e6*(qual_fall_s - 9e-6)
+meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9.6e-6
+if qual_fall_s > 9.6e-6
+  let drop = 1e6*(qual_fall_s - 9.6e-6)
   echo "qual_drop_us = $&drop"
 else
   echo "qual_drop_us = 1e3"

@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 260 600 0 1 {name=l96 lab=SCLKB}
 C {sky130_stdcells/clkbuf_4.sym} 500 600 0 0 {name=xdrive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 460 600 0 0 {name=l97 lab=SCLKB}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l98 lab=SCLK}
-T {INQ sits about 19 mV above the trip, from MOFF\n(2 uA, same L as the VBP diode, so the ratio holds\nat every skew) through ROFF (6.4k). MOFD and the\nnmos mirror take the same current back out of REF} 1560 -520 0 0 0.2 0.2 {}
+T {INQ sits about 18 mV above the trip, from four VBP\ndiode units in series (MOFF1 to MOFF4) through ROFF.\nUnits of the diode's own size keep the ratio at every\nskew, and their area cuts the current mismatch, which\nset most of the threshold spread. MOFD1 to\nMOFD4 and the nmos mirror take the same current back\nout of REF} 1560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CC2 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -630 0 0 {name=l99 lab=XIN}
 C {devices/lab_pin.sym} 1400 -570 0 0 {name=l100 lab=INQ}
@@ -438,7 +438,7 @@ C {devices/lab_pin.sym} 1600 -570 0 0 {name=l102 lab=REFQ}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=ROFF
 W=0.35
-L=7
+L=11.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -553,9 +553,9 @@ C {devices/lab_pin.sym} 1820 -180 0 1 {name=l127 lab=PQ}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l128 lab=PQB}
 C {devices/lab_pin.sym} 1820 -120 0 1 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l130 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 50 0 0 {name=MOFF
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MOFF1
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -567,13 +567,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 20 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 980 50 0 0 {name=l132 lab=VBP}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l133 lab=REFQ}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l134 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MOFD
+C {devices/lab_pin.sym} 1020 870 0 1 {name=lmoff1_s lab=OFS1}
+C {devices/lab_pin.sym} 980 900 0 0 {name=lmoff1_g lab=VBP}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=lmoff1_d lab=REFQ}
+C {devices/lab_pin.sym} 1020 900 0 1 {name=lmoff1_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MOFF2
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -585,10 +585,118 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l135 lab=VDD}
-C {devices/lab_pin.sym} 1180 50 0 0 {name=l136 lab=VBP}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l137 lab=NSINK}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=lmoff2_s lab=OFS2}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=lmoff2_g lab=VBP}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=lmoff2_d lab=OFS1}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=lmoff2_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MOFF3
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=lmoff3_s lab=OFS3}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=lmoff3_g lab=VBP}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=lmoff3_d lab=OFS2}
+C {devices/lab_pin.sym} 1420 900 0 1 {name=lmoff3_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MOFF4
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=lmoff4_s lab=VDD}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=lmoff4_g lab=VBP}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=lmoff4_d lab=OFS3}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=lmoff4_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MOFD1
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1070 0 1 {name=lmofd1_s lab=ODS1}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=lmofd1_g lab=VBP}
+C {devices/lab_pin.sym} 1020 1130 0 1 {name=lmofd1_d lab=NSINK}
+C {devices/lab_pin.sym} 1020 1100 0 1 {name=lmofd1_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MOFD2
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=lmofd2_s lab=ODS2}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=lmofd2_g lab=VBP}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=lmofd2_d lab=ODS1}
+C {devices/lab_pin.sym} 1220 1100 0 1 {name=lmofd2_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=MOFD3
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 1070 0 1 {name=lmofd3_s lab=ODS3}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=lmofd3_g lab=VBP}
+C {devices/lab_pin.sym} 1420 1130 0 1 {name=lmofd3_d lab=ODS2}
+C {devices/lab_pin.sym} 1420 1100 0 1 {name=lmofd3_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1100 0 0 {name=MOFD4
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1070 0 1 {name=lmofd4_s lab=VDD}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=lmofd4_g lab=VBP}
+C {devices/lab_pin.sym} 1620 1130 0 1 {name=lmofd4_d lab=ODS3}
+C {devices/lab_pin.sym} 1620 1100 0 1 {name=lmofd4_b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNSD
 L=2
 W=2
@@ -686,10 +794,11 @@ C {devices/lab_pin.sym} 800 230 0 0 {name=l160 lab=VSS}
 C {sky130_stdcells/inv_1.sym} 1000 600 0 0 {name=xqinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 960 600 0 0 {name=l161 lab=CHG}
 C {devices/lab_pin.sym} 1040 600 0 1 {name=l162 lab=QB}
-C {sky130_stdcells/buf_2.sym} 1200 600 0 0 {name=xqbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 600 0 0 {name=l163 lab=QB}
-C {devices/lab_pin.sym} 1240 600 0 1 {name=l164 lab=QUAL}
-T {DLY keeps CHG high for 2 to 3 us after\nrelease, while IN and INQ settle} 1380 -80 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_2.sym} 1200 600 0 0 {name=xqand VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1140 580 0 0 {name=l163 lab=QB}
+C {devices/lab_pin.sym} 1140 620 0 0 {name=l177 lab=HOLD}
+C {devices/lab_pin.sym} 1260 600 0 1 {name=l164 lab=QUAL}
+T {DLY holds QUAL low for 1.8 to 3.5 us after\nrelease, while IN and INQ settle. The and2 does\nthe blanking, since MPU alone loses to MDIS\nat ss, -40 C while INQ is still low} 1380 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 50 0 0 {name=MDLYC
 L=4
 W=0.42
