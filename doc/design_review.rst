@@ -125,3 +125,136 @@ Second reading
        8.08 against 5.45 uA/V at tt, 6.52 against 6.29 uA/V at ss_hot), so the case's direction does not hold here, but
        the bench keeps the real crystal's C0.
      - gsup bench at every corner.
+
+Second half of the plan
+-----------------------
+
+These cases came from a reading of the revised plan (skew corner, slicer level
+shift, osc evidence, layout, model and clock loss) against the first cut's
+netlists. The numbering follows the plan's review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With the crystal opened after release at tt, SCLK rested high for
+       2.5 us after QUAL fell. The gate's latch opens only while SCLK is low,
+       so CLK_OUT can stay high until the next PD.
+     - serious
+     - An analog missing-edge timer forces CLK_OUT low once SCLK has stopped
+       for about 0.5 us, so a stuck phase is stretched, never shortened.
+     - Not built yet (``clock_loss`` in ``signoff/pending``). Planned: logic
+       bench with SCLK stopping high and low, and one transistor run with the
+       crystal opened after release.
+   * - 13
+     - A cracked crystal drops QUAL while SCLK still toggles for about 100 us.
+       An enable cleared at a random phase then lands inside the gate's setup
+       window about once in a thousand losses and cuts a runt.
+     - serious
+     - The QUAL drop is sampled on SCLK's falling edge through the same two
+       flops as PD. Only the stopped-SCLK timer acts at once.
+     - Not built yet (``clock_loss``). Planned: logic bench with QUAL dropped
+       at every phase of one SCLK period while SCLK runs.
+   * - 14
+     - Release comes at about 3 to 4.7 times the QUAL threshold. With a 4 mV
+       slicer offset sigma a 2.75-sigma offset gives 44.5% duty at a 64 mV
+       release swing.
+     - serious
+     - The slicer's 3-sigma offset stays below 1/8 of the release swing, and
+       the osc bench reads duty from the first released cycle.
+     - Own row duty_release (slicer_match, SCLK duty at 60 mV, 20 mismatch
+       samples at every corner) and the osc bench's duty over the first 16
+       released cycles.
+   * - 15
+     - VDD-plated bypasses over the VBN filter resistor couple about 25 fF
+       into VBN at 1 MHz, about 10.4 uA/V at ss_hot, and Magic extracts no
+       coupling to a resistor body, so the extracted gsup would still read
+       low.
+     - serious
+     - The filter resistor lies only under the filter's own MIM, whose bottom
+       plate is VSS. The VBP and VBPC bypasses sit over the PMOS n-well.
+     - The layout script places the resistor under the filter MIM only, and
+       gsup runs on the extracted core at every corner. The extracted
+       netlist holds 0.9 fF from VDD to VBN.
+   * - 16
+     - A clock loss that restarts leaves the boost on with a dead crystal
+       (about 1.1 mA with PD low), and a 700 ohm crystal at ss_hot cycles
+       between release and loss about every 160 us.
+     - minor
+     - A clock loss latches READY low, CLK_OUT low, PD_A high and the boost
+       off until the next PD pulse.
+     - Not built yet (``clock_loss``). Planned: logic bench and the
+       transistor run with the crystal opened.
+   * - 17
+     - The model needs the slicer offset and QUAL's rise and drop times,
+       which the wake bench's listed block runs did not produce.
+     - minor
+     - The wake bench's block runs give them.
+     - Not built yet (``model`` and the wake row in ``signoff/pending``).
+
+Review of the first cut
+-----------------------
+
+These cases came from the project's own benches run with ``signoff sim`` on the
+landed first cut, at the new fs_hot corner and under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fs_hot the slicer gave 27.9 to 28.1% duty at a 0.5 V swing and stuck
+       high at 50 mV. The slow LVT PMOS of the third rail-domain stage could
+       not hold its node against the level-shift latch, which switched one edge
+       about 14 ns late. The whole macro gave 33% duty and 2.54 ns of period
+       modulation there.
+     - serious
+     - Mirror level shift with matched tails and LVT switches at L = 0.5, and
+       a fourth rail-domain stage.
+     - slicer, osc and ripple benches at fs_hot, and slicer at the sf and fs
+       crossings (design notes, crossings).
+   * - 2
+     - The QUAL threshold left 20 to 40 mV under mismatch (15.4 to 27.1 mV
+       over 10 samples at ff, 1.98 V, -40 C).
+     - serious
+     - The offset source is built from the VBP diode's unit, four in series,
+       which took the sigma from 3.6 to 2.0 mV.
+     - Own rows qual_threshold, qual_level and qual_drop with 20 mismatch
+       samples at every corner.
+   * - 3
+     - The osc bench could not tell a working amplifier from a dead one,
+       because the crystal started at full swing and rings for about 1 ms.
+     - serious
+     - The crystal starts at a twentieth of that swing, and ``released`` needs
+       the XIN swing to double between self-bias and the end. Duty is read
+       over the first 16 released cycles and the later ones.
+     - osc bench at every corner. A scratch copy with M1 and M1B off read
+       released = 0 at tt.
+   * - 4
+     - CLK_OUT carried a 0.3 ns runt 34 us before READY at tt, from a clock
+       gate latch that flipped within one time step.
+     - serious
+     - Every kit cell runs from its extracted layout, and ``released`` reads 0
+       on any CLK_OUT pulse before READY or any phase shorter than 45% of the
+       period.
+     - osc bench at every corner. The cause of a similar pulse seen at ff_hot
+       with the first-cut slicer was not found (design notes).
+   * - 5
+     - With a 4 mV slicer offset sigma, release at about 85 mV gave 46.7 to
+       51.4% duty over 10 samples at ff, 1.98 V, -40 C, and a 3-sigma offset
+       would cost about 4.5%.
+     - serious
+     - Larger input stages and a replica-sized second stage bring the offset
+       sigma to about 1.5 mV.
+     - Own row duty_release with 20 mismatch samples at every corner.

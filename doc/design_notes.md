@@ -1,7 +1,7 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut, with its cause
-and the fix. The figures in each entry come from development runs of the
+Each entry is a design failure met while building the macro, with its cause and
+the fix. The figures in each entry come from development runs of the
 schematic (`signoff sim` of the project's bench at the corner named, on the
 design as it was before the fix). Figures after a fix are from the whole
 `make test` run of 2026-12-25 unless another run is named.
@@ -67,6 +67,57 @@ static offset fell to about 6 mV (slicer bench, development run).
 **The slicer bench drifted in duty from cycle to cycle.** The input was still
 settling from a 0.5 V step. Rb is now 50 kohm and the duty is read after 3 us.
 
+## Slicer, second cut
+
+Figures in this section come from `signoff sim` of the slicer and slicer_match
+benches on the schematic, at the corner named. Mismatch figures are 20 samples.
+
+**The level shift lost an edge at fs_hot.** In this kit's fs models the NMOS is
+the slow side at low gate drive. Short LVT NMOS (W = 1 to 4, L = 0.15) passed only
+0.5 to 2.4 uA at a 0.55 to 0.65 V gate, so the latch's NMOS could not pull its
+node down against the PMOS, and one edge came about 14 ns late (28% duty at a
+0.5 V swing, SCLK stuck high at 50 mV). The latch is now a mirror level shift whose
+LVT switches (W = 8, L = 0.5) steer matched 10 uA tails, so both edges are set by
+equal currents. A fourth rail-domain stage opens the mirror side before the output
+is freed. At fs_hot the duty is now 48.4 to 48.7% at 0.5 V and 47.9 to 48.3% at
+50 mV, and the ripple bench reads 0.474 ns.
+
+**The mirror level shift first skewed the edges by 0.7 to 1.0 ns.** The nor2's low
+trip point and the slow edges of its input caused it. An inv_1 now drives the nor2,
+and the mirror's output device is 1.5 times its diode, which leaves 0.0 to 0.4 ns.
+
+**A narrow second stage added 3 to 6 mV of offset.** A W = 2, L = 0.5 stage trips
+about 20 to 26 mV above the replica through the narrow-width effect. The second
+stages are now one whole W = 8, L = 0.75 finger, the replica's unit, and trip
+within 0.1 mV of it.
+
+**The QUAL offset current moved with process skew.** A W = 2, L = 2 source against
+the L = 0.5 VBP diode gave offsets of 15.8 to 27.5 mV over the corners. The offset
+source is now built from the diode's own unit.
+
+**QUAL was not held at fs_hot.** The detector's discharge device, a standard
+NMOS of W = 0.42, L = 1 at a 0.65 V gate, could not discharge its node. It is now an
+LVT device of W = 1, L = 0.5.
+
+**The QUAL threshold had a mismatch sigma of 3.4 to 3.6 mV.** A scan of each
+device's threshold shift per 5 mV of gate offset (nominal models, fs_hot) showed
+that the W = 2, L = 0.5 offset source alone gave 2.1 mV of it. That source is now
+four series units of the VBP diode (W = 8, L = 0.5 each) with a longer offset
+resistor, and the sigma is 2.0 mV at every corner. The first try at this
+(attempt 1) read 27.4 to 40.5 mV at fs_hot, one sample over the limit. The
+second gave 20.6 to 38.0 mV over the five corners and ff at 1.98 V, -40 C.
+
+**QUAL rose with no swing at ss_cold.** After power-down release the detector's
+input lags its reference, the first stage drives its output to the rail, and the
+detector's node fell while the blanking delay still ran, so QUAL was high from
+0.67 to about 1.3 us. QUAL is now the AND of the detector and the blanking signal.
+
+**The slicer bench's QUAL ramp started inside the blanking.** The ramp started at
+1 us and 15 mV, while the blanking lasts until 3.45 us nominally and 4.0 us under
+mismatch, so a true threshold below about 21.5 mV would have read as the amplitude
+at the blanking's end. slicer_match starts its swing at 4.8 us and prints -1 when
+the blanking ends later than 4.6 us.
+
 ## Qualifier logic
 
 **The gate-level counter miscounted in ngspice.** With 20 ns steps at tt,
@@ -92,22 +143,131 @@ now passes `-dont_use *lpflow*`.
 qualifier's transistor netlist is given to signoff under the `schematic` key,
 which resolves the kit cells it instances.
 
+## Whole-macro bench
+
+**The osc bench released CLK_OUT with no amplifier.** The crystal was precharged to
+full swing, and with a Q of 50,000 the tank alone rings for about 1 ms. In a
+scratch copy with the gates of M1 and M1B tied to VSS, QUAL rose at 3.66 us and
+READY at 69.7 us at tt. The crystal is now precharged to a twentieth of that
+swing, the run is 170 us, and `released` needs the XIN swing at the end to be at
+least twice the swing just after self-bias. The same dead copy now reads
+released = 0 (XIN fell from 52.3 to 19.8 mV pp at tt).
+
+**A tenth of the precharge still qualified a dead amplifier at ff_hot.** QUAL rose
+at 20.5 us in a 30 us run with M1 and M1B off, because the QUAL threshold is
+lowest there. With a twentieth QUAL stayed low.
+
+**Latches and flops lost state in ngspice.** The kit's cell SPICE gives its
+transistors no junction areas, so storage nodes carry almost no capacitance and
+can flip within one time step. The benches now take every kit cell from its
+extracted layout. With extracted cells and the default trtol, qual_tran at ff_hot
+counted exactly 1024 and 1056 edges (13 min 0 s of CPU against 22 min 9 s with
+the kit's SPICE and trtol=1), so that deck no longer sets trtol.
+
+**CLK_OUT carried a pulse 46 us before READY at ff_hot, unexplained.** With the
+first-cut slicer and extracted kit cells, the clock gate's storage node fell from
+1.98 V to 0.67 V within one time step of about 0.3 ns while SCLK was high and the
+enable sat below 11 mV, and CLK_OUT rose to 1.94 V for about 0.5 ns. Nothing in
+the circuit drove that node. The same run with `.option method=gear` gave the
+same kind of pulse (1.99 V), so it is not trapezoidal ringing. With the second-cut
+slicer the pulse did not appear at tt, ff_hot or fs_hot (CLK_OUT stayed below
+1 mV before READY). Its cause was not found. The osc bench's `released` figure
+reads 0 on any CLK_OUT pulse before READY, so a return of it fails the
+whole_circuit row.
+
+**signoff hides the extracted kit cells under a listed cell.** While xo_qual was a
+listed cell, its 23 cell types ran from the kit's SPICE. ipd and qual_tran now
+include the qualifier's netlist themselves.
+
+## Drawn core
+
+The core (xo_bias, xo_amp and xo_boost) is drawn by `layout/xo_core.tcl` as one
+flat cell of 197.5 x 176.0 um. Figures in this section come from
+`signoff run signoff/xo_core.toml` and from `signoff sim` of the models
+configuration at tt, on the extracted core.
+
+**LVS counted the dummies as extra devices.** The first dummies had their gates on
+VBP or VSS while source and drain sat on another net, so netgen did not drop them as
+shorted. Each dummy's gate now goes to its own source and drain net.
+
+**Magic found 255 latch-up errors (diffusion more than 15 um from a tap).** 235
+were in the PMOS block and 20 in the NMOS block. Tap strips now run under every
+row of both blocks.
+
+**A via4 on a MIM top plate broke the metal5 width rules.** It landed on the
+MIM's own contact. The via4s now sit on metal4 tabs beside the plates.
+
+**The MIMs were placed one unit off.** `getcell` aligns a cell by its bounding
+box. The script now places them with the `child 0 0 parent x y` form.
+
+**core_rneg was first judged on the schematic.** xo_caps and xo_slicer were listed
+in the core's configuration without a layout, which made signoff treat the bench
+as a schematic run. The rneg deck now includes their netlists itself.
+
+**The osc bench took more than 33 CPU minutes at tt on the extracted core.**
+Magic's netlist has 569 separate MOS fingers, against 9 minutes on the schematic.
+`scripts/merge_fingers.py` merges parallel fingers with the same nets into one
+device with `mult` and `m`, which the kit's mismatch terms divide by
+(`sqrt(l*w*mult)`). The merged netlist gave the same rneg at every corner and
+the same gsup at tt as the finger-level one, and the osc bench took 9 min 6 s at
+tt. The ripple bench read 0.507 ns merged against 0.606 ns finger-level at tt.
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the range that the
+sign-off corners leave out, with `signoff sim benches/crossings.toml BENCH
+--corner NAME` on 2026-12-25, on the extracted core and the schematic slicer.
+The slow and skew crossings carry high resistance and capacitance, the fast
+ones low, except the two passive crossings named. Every figure met its limit, so
+no crossing needed a mend and none became a row. The stab figure is the larger
+of its two kicks.
+
+| Crossing | rneg (ohm) | rneg boosted (ohm) | gsup (uA/V) | stab ratio | startup (us) | SCLK duty at 0.5 V (%) | SCLK duty at 50 mV (%) | QUAL threshold (mV) | duty at 60 mV (%) | QUAL drop (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 615 | 1242 | 7.74 | 6.7e-05 | 25.7 | 49.4 to 49.8 | 50.9 to 51.2 | 28.3 | 50.5 to 50.9 | 0.43 |
+| ff, 1.62 V, 85 C | 572 | 1038 | 8.13 | 0.0026 | 13.6 | 48.6 to 48.9 | 48.1 to 48.4 | 26.9 | 48.1 to 48.3 | 0.47 |
+| ff, 1.98 V, -40 C | 765 | 1004 | 7.53 | 0.0026 | 13.1 | 49.0 to 49.7 | 49.5 to 49.8 | 23.7 | 49.2 to 49.7 | 0.30 |
+| sf, 1.62 V, 85 C | 446 | 1056 | 7.98 | 6.2e-05 | 19.3 | 49.1 to 49.3 | 50.4 to 50.7 | 32.2 | 50.2 to 50.5 | 0.73 |
+| sf, 1.62 V, -40 C | 560 | 1097 | 8.64 | 6.2e-05 | 18.9 | 50.5 to 51.0 | 52.4 to 52.7 | 28.1 | 52.3 to 52.5 | 0.32 |
+| fs, 1.62 V, -40 C | 562 | 1098 | 7.01 | 0.016 | 20.1 | 48.7 to 49.1 | 48.5 to 49.0 | 28.8 | 48.4 to 48.8 | 0.36 |
+| ss, 1.62 V, 85 C, low R and C | 566 | 1166 | 8.84 | 7.9e-05 | 13.8 | 48.8 to 49.1 | 49.4 to 49.7 | 27.6 | 49.1 to 49.4 | 0.58 |
+| ff, 1.98 V, 85 C, high R and C | 461 | 1080 | 7.20 | 0.0011 | 17.8 | 48.7 to 49.3 | 48.6 to 49.1 | 32.5 | 48.6 to 49.1 | 0.65 |
+
+The sf, -40 C crossing has the slicer's duty furthest from 50%, so slicer_match
+also ran there with 20 mismatch samples: the duty at 60 mV read 50.6 to 53.9%
+and the QUAL threshold 24.9 to 33.8 mV (sigma 2.14 mV). The slicer helper's
+scratch runs at ff, 1.98 V, -40 C gave 20.6 to 29.5 mV over 20 samples, which
+leaves 0.64 mV to the 20 mV limit. The core benches also ran at the same
+crossings on the schematic core before it was drawn, and every figure met its
+limit there too (rneg at least 462 ohm at sf, 85 C).
+
 ## Simulation time
 
-The plan allows the osc bench 30 CPU minutes a corner. The first whole-macro
-run, with the qualifier as 735 transistors, took 47 min 26 s of CPU for 100 us
-at tt (`signoff sim`, one thread). The osc bench therefore runs the qualifier's
-registers in Icarus through ngspice's d_cosim, and keeps the clock gate and the
-drivers of BOOST, PD_A and READY as kit cells. ipd still runs the logic as
-transistors.
+The plan allows the osc bench 30 CPU minutes a corner and every other bench 3.
+The first whole-macro run, with the qualifier as 735 transistors, took 47 min
+26 s of CPU for 100 us at tt, so the osc bench runs the qualifier's registers in
+Icarus through ngspice's d_cosim and keeps the clock gate and the drivers of
+BOOST, PD_A and READY as kit cells. ipd runs the logic as transistors.
 
-| Run | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| osc, registers in d_cosim (`signoff sim`, user time) | 8 min 58 s | 9 min 21 s | 9 min 21 s |
-| osc, qualifier as transistors (`signoff sim`, user time) | 47 min 26 s | not run | not run |
-| qual_tran, qualifier alone as transistors, 68 us | 21 min 1 s | 12 min 36 s | 22 min 9 s |
+CPU time of one run of each bench, one thread, on the extracted core with the
+kit cells extracted (`signoff sim`, user time, 2026-12-25):
 
-The qual_tran ss_cold time is from a run before `trtol=1`, whose counts were
-already exact. qual_tran is too long for CI and runs by hand with
-`make qual-tran CORNER=... TEMP=...`. A whole `make test` took 12 min 45 s of
-wall time and 57 min of CPU on 8 cores.
+| Bench | Corner | CPU time |
+|---|---|---|
+| rneg | tt | 4 s |
+| gsup | tt | 4 s |
+| stab | tt | 7 s |
+| startup | tt | 7 s |
+| ipd | ff_hot | 7 s |
+| slicer | fs_hot | 20 s |
+| slicer_match | fs_hot | 24 s a sample, 462 s for 20 samples |
+| ripple | fs_hot | 86 s |
+| osc, 170 us | tt | 16 min 52 s |
+| osc, 170 us | fs_hot | 13 min 21 s |
+| osc, 170 us | ff_hot | 16 min 5 s |
+| qual_tran, 68 us, qualifier as transistors | ff_hot | 13 min 0 s |
+| `signoff run signoff/xo_core.toml`, whole | | 29 s |
+
+qual_tran is too long for CI and runs by hand with
+`make qual-tran CORNER=... TEMP=...`. Before the extracted kit cells it took
+21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`. CI_TIME_LINE
