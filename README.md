@@ -43,6 +43,20 @@ boost turns off, and 32 edges later CLK_OUT and READY are released through a
 kit clock-gate cell. When PD rises again, PD is sampled on SCLK's falling edge
 so that the last CLK_OUT pulse is whole, and then the analog powers down.
 
+## Layout
+
+The core (bias, amplifier and boost) is drawn by `layout/xo_core.tcl` from the
+kit's device generators and measures 197.5 x 176.0 um (34,760 um2). The PMOS
+mirror is one common-centroid array in its own n-well, the NMOS bias mirror a
+second one in a p-tap ring, and the VBN filter resistor lies under the filter's
+own MIM, whose bottom plate is VSS. Ports are on metal3 at the top edge, with
+VDD as a metal4 strap at the top and VSS as a metal3 strap at the bottom. Every
+bench simulates the extracted core (capacitance only), with the core-to-pad
+wiring kept as an estimate in `spice/xo_wires.spice`. The load capacitors and
+the slicer are still schematics.
+
+![xo_core layout](doc/xo_core_layout.png)
+
 ## Results
 
 All figures come from one `make test` run (`signoff run signoff/radiant-quartz.toml`)
@@ -80,9 +94,9 @@ times.
 
 ## Use
 
-You need the tools of the image: ngspice, xschem, Yosys (with `read_slang`),
-Icarus Verilog, Verilator, Python 3 with pytest, the sky130A PDK under
-`PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last
+You need the tools of the image: ngspice, xschem, Magic, Netgen, KLayout, Yosys
+(with `read_slang`), Icarus Verilog, Verilator, Python 3 with pytest, the sky130A
+PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last
 line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`.
 
@@ -91,25 +105,32 @@ every failure stands in `signoff/pending`.
 | `make osc` | whole macro from power-down release at tt (the main job) |
 | `make rneg CORNER=ss TEMP=85` | negative resistance between XIN and XOUT at one corner |
 | `make psr CORNER=ff TEMP=85` | CLK_OUT period under 60 mV of 1 MHz supply ripple at one corner |
+| `make layout` | draws the core with Magic into `build/layout/xo_core.gds` |
+| `make lvs` | matches the extracted core against its schematic with Netgen |
+| `make pex` | writes the extracted core, parallel fingers merged, to `build/pex/xo_core.spice` |
 | `make model-test` | Icarus reset test, self-checking bench and Verilator lint of the qualifier |
 | `make qual-tran CORNER=tt TEMP=27` | the gate-level qualifier alone as transistors, 68 us (about 20 CPU minutes) |
-| `make test` | builds everything, runs the project's tests, then `signoff run signoff/radiant-quartz.toml` |
+| `make test` | builds everything, runs the project's tests, then `signoff run` on `signoff/xo_core.toml` and `signoff/radiant-quartz.toml` |
 
-`make wake`, `make layout lvs pex` and `make flow` are not built yet and stop
-with a message that points to `signoff/pending`.
+`make wake` and `make flow` are not built yet and stop with a message that
+points to `signoff/pending`.
 
-The corners are tt (27 C), ss 85 C, ss -40 C and ff 85 C. The slow corners run
-at 1.62 V and the fast one at 1.98 V.
+The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
+1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). `make
+rneg` and the other single-bench targets take `CORNER=fs TEMP=85` for fs_hot.
+The range crossings outside these corners run by hand with
+`signoff sim benches/crossings.toml BENCH --corner NAME`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: xo_bias, xo_amp, xo_boost, xo_caps, xo_slicer |
-| spice/ | hand-written levels above the leaves: xo_core and the top, radiant_quartz |
+| spice/ | hand-written levels above the leaves: xo_core, the core-to-pad wiring and the top, radiant_quartz |
+| layout/ | the Magic script that draws xo_core |
 | rtl/ | the qualifier, xo_qual, in SystemVerilog |
 | benches/ | ngspice testbenches, with board parts in benches/lib |
-| scripts/ | synthesis script and the netlist writer for the qualifier |
-| tests/ | logic testbenches and the tests of the project's own scripts |
+| scripts/ | synthesis script, the qualifier's netlist writer, the finger merger for the extracted core and the layout picture |
+| tests/ | logic testbenches, the tests of the project's own scripts, and planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
