@@ -175,6 +175,16 @@ slicer the pulse did not appear at tt, ff_hot or fs_hot (CLK_OUT stayed below
 reads 0 on any CLK_OUT pulse before READY, so a return of it fails the
 whole_circuit row.
 
+**ipd read 90.2 uA at ff_hot after the slicer changed.** The bench started from a
+static operating point at full supply with PD high. The two PD flops are clocked
+only on SCLK's falling edge, and SCLK is held low, so nothing set their state,
+and the operating point left one of them balanced (internal nodes at 0.82 to
+1.27 V), drawing crowbar current. The same deck run from a shell without signoff's
+settings landed in a clean state (0.068 uA), so which state came out was chance.
+A powered-up macro has no such state, because PD must be high while VDD ramps. The
+ipd bench now ramps VDD and PD together from 0 V over 1 us and reads the current
+from 5 to 6 us, which gave 0.069 uA at ff_hot and 0.0016 uA at tt.
+
 **signoff hides the extracted kit cells under a listed cell.** While xo_qual was a
 listed cell, its 23 cell types ran from the kit's SPICE. ipd and qual_tran now
 include the qualifier's netlist themselves.
