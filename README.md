@@ -59,38 +59,50 @@ the slicer are still schematics.
 
 ## Results
 
-All figures come from one `make test` run (`signoff run signoff/radiant-quartz.toml`)
-on 2026-12-25. They are schematic figures, with junction areas and estimated wire
-loads. The core is not drawn yet, so no figure is extracted. Worst is the worst
-corner or mismatch sample.
+All figures come from one clean-clone `.ci/run` of 2026-12-25, which ran
+`signoff run` on `signoff/xo_core.toml` (SIGNOFF PASS) and on
+`signoff/radiant-quartz.toml` (SIGNOFF OPEN, every failure on the pending list).
+The core (bias, amplifier and boost) is simulated from its extracted layout in
+every bench, and the kit cells of the clock gate, the buffers and the qualifier
+from their extracted layouts. The load capacitors and the slicer, with the kit
+cells inside it, are schematics with junction areas. signoff therefore labels
+the models configuration's rows "on the schematic". Worst is the worst corner or
+mismatch sample over tt, ss_hot, ss_cold, ff_hot and fs_hot.
 
-| Row | Limit | Worst | Range over corners | Where |
-|---|---|---|---|---|
-| Negative resistance at 16 MHz | >= 300 ohm | 456 ohm | 456 to 596 ohm | ss_hot |
-| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 449 ohm | 449 to 606 ohm | ss_hot, sample 12 |
-| Supply to bias current at 1 MHz | <= 10 uA/V | 6.53 uA/V | 5.07 to 6.53 uA/V | ss_cold |
-| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.623 ns | 0.447 to 0.623 ns | ff_hot |
-| CLK_OUT duty cycle | 45 to 55% | 49.27% | 49.27 to 49.70% | ss_cold |
-| Power-down current, logic included | <= 1 uA | 0.118 uA | | ff_hot only |
-| Running supply current | <= 600 uA | 306.5 uA | | tt only |
-| Whole macro releases CLK_OUT | 1 | 1 | 1 at every corner | |
-| Self-bias start-up | <= 100 us | 19.1 us | 12.8 to 19.1 us | |
-| Ringing 1 us after a kick | <= 0.1 | 8.7e-5 | 4.2e-5 to 8.7e-5 | |
-| QUAL threshold (own row) | 20 to 40 mV | | 23.5 to 34.4 mV | |
-| QUAL drop after the swing stops (own row) | <= 2 us | 0.79 us | 0.39 to 0.79 us | |
-| Logic reset test and bench | 0 unknown, 0 failed | 0, 0 | | Icarus, RTL and gate level |
+| Row | Limit | Worst | Range | Where | Netlist |
+|---|---|---|---|---|---|
+| Negative resistance at 16 MHz | >= 300 ohm | 405.1 ohm | 405.1 to 637.6 ohm | ss_hot | extracted core |
+| Negative resistance of the drawn core alone (xo_core configuration) | >= 300 ohm | 405.1 ohm | 405.1 to 637.6 ohm | ss_hot | extracted core |
+| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 435.6 ohm | 435.6 to 631.8 ohm | ss_hot, sample 8 | extracted core |
+| Supply to bias current at 1 MHz | <= 10 uA/V | 8.58 uA/V | 7.43 to 8.58 uA/V | ss_cold | extracted core |
+| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.787 ns | 0.404 to 0.787 ns | ss_cold | extracted core |
+| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 47.68% | 47.68 to 49.60% | ff_hot | extracted core |
+| Power-down current, logic included | <= 1 uA | 0.069 uA | | ff_hot only | extracted core and cells |
+| Running supply current | <= 600 uA | 321.5 uA | | tt only | extracted core |
+| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 at every corner, release 132.6 to 146.4 us | | extracted core |
+| Self-bias start-up | <= 100 us | 20.4 us | 15.4 to 20.4 us | | extracted core |
+| Ringing 1 us after a kick | <= 0.1 | 0.0043 | 4.1e-5 to 0.0043 | | extracted core |
+| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 38.0 mV | 24.3 to 38.0 mV | fs_hot, sample 9 | schematic slicer |
+| QUAL held at twice the threshold, 20 samples a corner (own row) | 1 | 1 | 1 in every sample | | schematic slicer |
+| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 0.85 us | 0.33 to 0.85 us | | schematic slicer |
+| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 46.49% | 46.49 to 53.01% | fs_hot, sample 9 | schematic slicer |
+| Logic reset test and bench | 0 unknown, 0 failed | 0, 0 | | | Icarus, RTL and gate level |
 
-The wake-up row and the model's agreement wait for the real-number model, and
-the three flow rows wait for the OpenROAD flow script. They stand in
-`signoff/pending` with every other part that is not built yet. The stretch row
-on period modulation is missed at three corners (0.447 to 0.623 ns against
-0.5 ns).
+The drawn core has zero DRC errors in Magic and in the kit's KLayout deck, and
+Netgen matches it against its schematic, in the same run. The wake-up row and
+the model's agreement wait for the real-number model, and the three flow rows
+wait for the OpenROAD flow script. They stand in `signoff/pending` with every
+other part that is not built yet. The stretch row on period modulation is
+missed at three corners (0.553 ns at tt, 0.575 ns at ff_hot and 0.787 ns at
+ss_cold, against 0.5 ns). Two planted faults are caught in the same run: a
+filter bypass switch gated from the wrong net, in schematic and layout alike,
+fails gsup, and a cascode gate shifted by one finger in the layout fails LVS.
 
 In the osc bench the qualifier's registers run in Icarus through ngspice's
 d_cosim, because the whole macro with the gate-level qualifier took 47 CPU
-minutes at tt. The clock gate and the drivers of BOOST, PD_A and READY stay kit cells,
-and the ipd bench runs the logic as transistors. The design notes give the
-times.
+minutes at tt. The clock gate and the drivers of BOOST, PD_A and READY stay kit
+cells, and the ipd bench runs the logic as transistors. The design notes give
+the times and the range crossings.
 
 ## Use
 

@@ -112,6 +112,16 @@ input lags its reference, the first stage drives its output to the rail, and the
 detector's node fell while the blanking delay still ran, so QUAL was high from
 0.67 to about 1.3 us. QUAL is now the AND of the detector and the blanking signal.
 
+**The second-cut slicer lowered rneg at ss_hot from 451 to 405 ohm** (extracted
+core, rneg bench, before and after the slicer merge). Its larger input stages
+add about 0.46 pF to XIN, judged from the drop in XIN amplitude in the slicer
+bench at tt, which accounts for about a quarter of the loss. The rest was not
+broken down. The row keeps 35% of margin. In the clean-clone `.ci/run` of
+2026-12-25 the 20 mismatch samples at ss_hot read 435.6 to 463.0 ohm, above the
+nominal 405.1 ohm, with gm of M1 at 3.19 to 3.32 mS against 3.23 mS nominal. The
+cause of that offset between the nominal run and the samples was not found. The
+nominal figure is the lower and is judged by the rneg row.
+
 **The slicer bench's QUAL ramp started inside the blanking.** The ramp started at
 1 us and 15 mV, while the blanking lasts until 3.45 us nominally and 4.0 us under
 mismatch, so a true threshold below about 21.5 mV would have read as the amplitude
@@ -280,4 +290,7 @@ kit cells extracted (`signoff sim`, user time, 2026-12-25):
 
 qual_tran is too long for CI and runs by hand with
 `make qual-tran CORNER=... TEMP=...`. Before the extracted kit cells it took
-21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`. CI_TIME_LINE
+21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`.
+
+A whole `.ci/run` in a clean clone on 8 cores (2026-12-25) took 18 min 6 s of
+wall time and 127 min of CPU, against an aim of 30 minutes.
