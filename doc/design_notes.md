@@ -1,10 +1,11 @@
 # Design notes
 
 Each entry is a design failure met while building the macro, with its cause and
-the fix. The figures in each entry come from development runs of the
-schematic (`signoff sim` of the project's bench at the corner named, on the
-design as it was before the fix). Figures after a fix are from the whole
-`make test` run of 2026-12-25 unless another run is named.
+the fix. The figures in each entry come from development runs (`signoff sim` of
+the project's bench at the corner named, on the design as it was before the
+fix). Unless an entry or its section says extracted core, the core was a
+schematic in that run. The slicer and the load capacitors are always
+schematics. Figures after a fix are from the run each entry names.
 
 ## Bias and amplifier
 
@@ -177,15 +178,16 @@ the kit's SPICE and trtol=1), so that deck no longer sets trtol.
 **CLK_OUT carried a pulse 46 us before READY at ff_hot, unexplained.** With the
 first-cut slicer and extracted kit cells, the clock gate's storage node fell from
 1.98 V to 0.67 V within one time step of about 0.3 ns while SCLK was high and the
-enable sat below 11 mV, and CLK_OUT rose to 1.94 V for about 0.5 ns. Nothing in
-the circuit drove that node. The same run with `.option method=gear` gave the
-same kind of pulse (1.99 V), so it is not trapezoidal ringing. With the second-cut
-slicer the pulse did not appear at tt, ff_hot or fs_hot (CLK_OUT stayed below
-1 mV before READY). Its cause was not found. The osc bench's `released` figure
+enable sat below 11 mV, and CLK_OUT rose to 1.94 V for about 0.5 ns (schematic
+core). On the extracted core it came back at ff_hot with the first-cut slicer. Nothing in
+the circuit drove that node. The extracted-core run with `.option method=gear` gave
+the same kind of pulse (1.99 V), so the integration method alone does not explain it. With the second-cut
+slicer the pulse did not appear at any of the five corners on the extracted
+core (CLK_OUT stayed below 1 mV before READY). Its cause was not found. The osc bench's `released` figure
 reads 0 on any CLK_OUT pulse before READY, so a return of it fails the
 whole_circuit row.
 
-**ipd read 90.2 uA at ff_hot after the slicer changed.** The bench started from a
+**ipd read 90.2 uA at ff_hot after the slicer changed** (extracted core). The bench started from a
 static operating point at full supply with PD high. The two PD flops are clocked
 only on SCLK's falling edge, and SCLK is held low, so nothing set their state,
 and the operating point left one of them balanced (internal nodes at 0.82 to
