@@ -29,6 +29,11 @@ xready ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
 xboost boost 0 0 vdd vdd boost_load sky130_fd_sc_hd__inv_1
 xpda pd_a 0 0 vdd vdd pd_a_load sky130_fd_sc_hd__inv_1
 
+* Tighten the truncation error check. With the kit's cell SPICE and the default trtol
+* the flops lost state on some edges. The extracted cells held their count at ff_hot
+* without it, but no other corner was run that way, so it stays.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(sclk) v(pd) v(clk_out) v(boost) v(ready) v(pd_a)

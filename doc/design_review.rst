@@ -180,8 +180,8 @@ netlists. The numbering follows the plan's review table.
      - The filter resistor lies only under the filter's own MIM, whose bottom
        plate is VSS. The VBP and VBPC bypasses sit over the PMOS n-well.
      - The layout script places the resistor under the filter MIM only, and
-       gsup runs on the extracted core at every corner. The extracted
-       netlist holds 0.9 fF from VDD to VBN.
+       gsup runs on the extracted core at every corner. The netlist that
+       ``make pex`` extracted on 2026-12-25 holds 0.9 fF from VDD to VBN.
    * - 16
      - A clock loss that restarts leaves the boost on with a dead crystal
        (about 1.1 mA with PD low), and a 700 ohm crystal at ss_hot cycles
@@ -222,8 +222,9 @@ landed first cut, at the new fs_hot corner and under mismatch.
      - serious
      - Mirror level shift with matched tails and LVT switches at L = 0.5, and
        a fourth rail-domain stage.
-     - slicer, osc and ripple benches at fs_hot, and slicer at the sf and fs
-       crossings (design notes, crossings).
+     - Own rows sclk_duty_big and sclk_duty_small on the slicer bench, and
+       the osc and ripple benches, at every corner including fs_hot. The slicer
+       bench at the sf and fs crossings (design notes, crossings).
    * - 2
      - The QUAL threshold left 20 to 40 mV under mismatch (15.4 to 27.1 mV
        over 10 samples at ff, 1.98 V, -40 C).
@@ -245,7 +246,8 @@ landed first cut, at the new fs_hot corner and under mismatch.
      - CLK_OUT carried a 0.3 ns runt 34 us before READY at tt, from a clock
        gate latch that flipped within one time step.
      - serious
-     - Every kit cell runs from its extracted layout, and ``released`` reads 0
+     - The clock gate, the buffers and the qualifier's cells run from their
+       extracted layout, and ``released`` reads 0
        on any CLK_OUT pulse before READY or any phase shorter than 45% of the
        period.
      - osc bench at every corner. The cause of a similar pulse seen at ff_hot

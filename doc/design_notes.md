@@ -170,10 +170,12 @@ lowest there. With a twentieth QUAL stayed low.
 
 **Latches and flops lost state in ngspice.** The kit's cell SPICE gives its
 transistors no junction areas, so storage nodes carry almost no capacitance and
-can flip within one time step. The benches now take every kit cell from its
-extracted layout. With extracted cells and the default trtol, qual_tran at ff_hot
-counted exactly 1024 and 1056 edges (13 min 0 s of CPU against 22 min 9 s with
-the kit's SPICE and trtol=1), so that deck no longer sets trtol.
+can flip within one time step. The benches now take the clock gate, the buffers
+and the qualifier's cells from their extracted layout. The slicer's own kit cells
+still run from the kit's SPICE, because xo_slicer is a listed leaf. With
+extracted cells and the default trtol, qual_tran at ff_hot counted exactly 1024
+and 1056 edges (13 min 0 s of CPU against 22 min 9 s with the kit's SPICE and
+trtol=1). No other corner was run without trtol, so the deck keeps trtol=1.
 
 **CLK_OUT carried a pulse 46 us before READY at ff_hot, unexplained.** With the
 first-cut slicer and extracted kit cells, the clock gate's storage node fell from
