@@ -85,6 +85,8 @@ mismatch sample over tt, ss_hot, ss_cold, ff_hot and fs_hot.
 | QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 38.0 mV | 24.3 to 38.0 mV | fs_hot, sample 9 | schematic slicer |
 | QUAL held at twice the threshold, 20 samples a corner (own row) | 1 | 1 | 1 in every sample | | schematic slicer |
 | QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 0.85 us | 0.33 to 0.85 us | | schematic slicer |
+| SCLK duty at 0.5 V (own row) | 45 to 55% | 48.40% | 48.40 to 50.35% | fs_hot | schematic slicer |
+| SCLK duty at 50 mV (own row) | 45 to 55% | 48.07% | 48.07 to 51.92% | fs_hot | schematic slicer |
 | SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 46.49% | 46.49 to 53.01% | fs_hot, sample 9 | schematic slicer |
 | Logic reset test and bench | 0 unknown, 0 failed | 0, 0 | | | Icarus, RTL and gate level |
 

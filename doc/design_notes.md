@@ -296,5 +296,6 @@ qual_tran is too long for CI and runs by hand with
 `make qual-tran CORNER=... TEMP=...`. Before the extracted kit cells it took
 21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`.
 
-A whole `.ci/run` in a clean clone on 8 cores (2026-12-25) took 18 min 6 s of
-wall time and 127 min of CPU, against an aim of 30 minutes.
+A whole `.ci/run` in a clean clone on 8 cores (2026-12-25, the last run of the
+session) took 18 min 0 s of wall time and 127 min of CPU, against an aim of 30
+minutes.
