@@ -73,6 +73,23 @@ let n2 = n1 + 12*floor(period/tstep) - 1
 let xamp = (vecmax(v(xin)[n1,n2]) - vecmin(v(xin)[n1,n2]))/2
 echo "xin_amp_release_v = $&xamp"
 
+* Delay from an XIN crossing of its 0.75 V bias to the next SCLK edge
+let shalf = vsup/2
+let t_xin = -1
+meas tran t_xin when v(xin)=0.75 rise=1 td=2.25e-6
+let t_rise = 1
+let t_fall = 1
+meas tran t_rise when v(sclk)=shalf rise=1 td=$&t_xin
+meas tran t_fall when v(sclk)=shalf fall=1 td=$&t_xin
+let delay = 1e9*(t_rise - t_xin)
+if t_fall < t_rise
+  let delay = 1e9*(t_fall - t_xin)
+end
+if t_xin < 0
+  let delay = 1e3
+end
+echo "slicer_delay_ns = $&delay"
+
 * Offset that this duty implies, delay skew included
 let offset = 1e3*xamp*sin(3.14159265*(0.5 - dsum/1200))
 echo "release_offset_mv = $&offset"
@@ -135,6 +152,14 @@ else
 end
 let qual_fall_s = -1
 meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9.6e-6
+let qual_on_s = -1
+meas tran qual_on_s when v(qual)=vhalf rise=1 td=4.8e-6
+if qual_on_s > 4.8e-6
+  let rise = 1e6*(qual_on_s - 4.8e-6)
+  echo "qual_rise_us = $&rise"
+else
+  echo "qual_rise_us = 1e3"
+end
 if qual_fall_s > 9.6e-6
   let drop = 1e6*(qual_fall_s - 9.6e-6)
   echo "qual_drop_us = $&drop"
