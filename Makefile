@@ -13,7 +13,7 @@ TEMP ?= 27
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists build check-corner test qual-tran osc rneg psr gsup stab startup ipd wake layout lvs pex flow
+.PHONY: all netlists build check-corner test qual-tran osc rneg psr gsup stab startup ipd hand wake layout lvs pex flow
 
 all: build
 
@@ -50,7 +50,7 @@ corner = case "$(CORNER):$(TEMP)" in \
 check-corner:
 	@$(corner) > /dev/null
 
-osc rneg gsup stab startup ipd: check-corner build
+osc rneg gsup stab startup ipd hand: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) $@ --corner $$name
 
 psr: check-corner build
