@@ -60,7 +60,7 @@ psr: check-corner build
 qual-tran: check-corner build
 	@name=$$($(corner)) && signoff sim benches/long.toml qual_tran --corner $$name
 
-wake flow:
+wake:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Project tests, then the whole sign-off
