@@ -4,8 +4,7 @@ FLOW_WORK := $(BUILD)/flow
 FLOW_REPORTS := $(FLOW_WORK)/reports/sky130hd/xo_qual/base
 FLOW_LOGS := $(FLOW_WORK)/logs/sky130hd/xo_qual/base
 FLOW_DONE := $(FLOW_WORK)/flow.done
-FLOW_INPUTS := $(QUAL_RTL) flow/config.mk flow/constraint.sdc flow/corner_slack.tcl flow/run_flow.sh
-FLOW_CORNERS := $(shell sed -n 's/^export CORNERS *= *//p' flow/config.mk)
+FLOW_INPUTS := rtl/xo_qual.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl flow/run_flow.sh
 
 .PHONY: flow-figures
 
@@ -20,6 +19,7 @@ $(FLOW_DONE): $(FLOW_INPUTS)
 	@flow/run_flow.sh
 	@touch $@
 
+# Require both corners, whatever the flow's own settings name
 flow-figures: $(FLOW_DONE)
 	@python3 flow/flow_figures.py --reports $(FLOW_REPORTS) --logs $(FLOW_LOGS) \
-	  --corners "$(FLOW_CORNERS)"
+	  --corners "slow fast"
