@@ -60,9 +60,6 @@ psr: check-corner build
 qual-tran: check-corner build
 	@name=$$($(corner)) && signoff sim benches/long.toml qual_tran --corner $$name
 
-flow:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
-
 # Project tests, then the whole sign-off
 test: build
 	@echo "== project tests"

@@ -195,8 +195,11 @@ netlists. The numbering follows the plan's review table.
      - The model needs the slicer offset and QUAL's rise and drop times,
        which the wake bench's listed block runs did not produce.
      - minor
-     - The wake bench's block runs give them.
-     - Not built yet (``model`` and the wake row in ``signoff/pending``).
+     - The wake bench's block runs give them: the slicer_match deck now also
+       prints the slicer's delay and QUAL's rise time beside its offset and
+       drop time.
+     - wake bench at every corner (wake_ms 0.615 to 0.673 ms in
+       ``signoff sim`` runs of 2026-12-25) and the model check.
 
 Review of the first cut
 -----------------------

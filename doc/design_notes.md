@@ -236,6 +236,112 @@ device with `mult` and `m`, which the kit's mismatch terms divide by
 the same gsup at tt as the finger-level one, and the osc bench took 9 min 6 s at
 tt. The ripple bench read 0.507 ns merged against 0.606 ns finger-level at tt.
 
+## Hand analysis
+
+`make hand CORNER=... TEMP=...` runs `scripts/hand_analysis.py` as the hand bench.
+It reads each stage's operating point from ngspice through the corner's header
+and the configured netlist, characterises each device type at its own W/L and
+bias in a one-device deck, and applies the small-signal cells of the course
+textbook (translated title "Analysis of Analog CMOS Integrated Circuits at Small
+Input Signal"): gm and gds from section 1.3, the cascoded load from section
+2.1.3, the common-source gain from section 2.2.1 and the push-pull gain from
+section 2.2.2. The pin capacitances come from the .ac admittance matrix at
+16 MHz. The table below is from `signoff sim signoff/radiant-quartz.toml hand
+--corner C` on 2026-12-25, extracted core, schematic slicer and capacitors.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| gm1, hand / ngspice (mS) | 3.700 / 3.660 | 3.274 / 3.232 | 4.210 / 4.160 | 3.364 / 3.320 | 3.307 / 3.270 |
+| gm with boost, hand / ngspice (mS) | 14.09 / 13.70 | 12.33 / 11.97 | 15.95 / 15.49 | 12.79 / 12.40 | 12.46 / 12.10 |
+| Rneg, hand / ngspice (ohm) | 608 / 638 | 415 / 405 | 560 / 598 | 602 / 586 | 470 / 457 |
+| Rneg with boost, hand / ngspice (ohm) | 1179 / 1168 | 1124 / 1040 | 1219 / 1251 | 1158 / 1051 | 1163 / 1065 |
+| amplifier gain at 1 kHz, hand / ngspice | -105.5 / -100.9 | -100.2 / -96.7 | -116.2 / -112.2 | -94.6 / -89.6 | -99.7 / -95.3 |
+| slicer inverter gain, hand / inverter alone | -47.1 / -46.4 | -46.8 / -46.2 | -50.3 / -49.5 | -36.4 / -36.5 | -27.7 / -28.6 |
+| load r_o = gm3 rds2 rds3 (Mohm) | 0.85 | 0.65 | 0.60 | 1.02 | 0.71 |
+| C1, C2, C3 (pF) | 17.3, 17.5, 3.12 | 23.4, 19.3, 3.12 | 21.3, 19.3, 3.12 | 17.0, 15.8, 3.13 | 19.9, 19.3, 3.12 |
+| least gm for 300 ohm (mS) | 1.72 | 2.33 | 2.16 | 1.58 | 2.06 |
+
+Hand and ngspice agree within 0.94 to 1.10. The boosted Rneg reads up to 10%
+high at the hot corners because the formula has no loss at XOUT, where the four
+M1 copies and their loads give 133 to 149 uS. At tt and ss_cold the slicer gives
+XIN a negative conductance (-130 and -223 uS), which ngspice counts and the
+formula cannot, so there the hand figure is 5 to 6% low. The slicer's own rail
+follows its input at 16 MHz, so its textbook gain is compared with the inverter
+pair alone, rail held.
+
+**The slicer loads XIN more than the budget.** At ss_hot C1 reads 23.4 pF
+against the 19.8 pF budget. With the slicer's XIN pin moved to a dummy node in
+a scratch copy of the hand deck, C1 fell to 19.4 pF and Rneg rose from 405 to
+466 ohm; at tt the same edit gave 588 against 638 ohm. The slicer's input
+stage is active at 16 MHz and its effect changes sign with the corner. Nothing
+was mended, since rneg holds 105 ohm of margin at ss_hot.
+
+## Real-number model
+
+The model (`model/xo_model.sv`) follows the crystal's envelope A at XIN,
+dA/dt = A (Rneg(A) - Rm) / (2 Lm), with Rneg from the three-capacitor formula
+and gm replaced by gm / sqrt(1 + (A / knee)^2). BOOST selects the amplifier's or
+the amplifier and boost's gm, knee and pin capacitances. A noise floor of 1 uV
+holds the envelope until the bias has settled. The slicer toggles at the pulled
+crystal frequency once A exceeds its offset, with a high phase of
+1/2 - asin(Vos / A) / pi of the period, delayed by the slicer's delay. QUAL rises
+once A has been above the threshold for the rise time and falls once it has been
+below for the drop time. The qualifier RTL drives BOOST, READY and CLK_OUT.
+
+The wake bench (`model/wake.py wake`) takes every parameter from block runs at
+its own corner, through the corner's header and the configured netlist:
+
+| Block run | Figures for the model |
+|---|---|
+| `model/blocks/core_y.sp`, .ac at 16 MHz, each pin driven in turn, boost low and high | gm, C1, C2 and C3 from the admittance matrix |
+| `model/blocks/core_dc.sp`, XIN swept at the self-biased XOUT | the knee, from the describing function with the mean current held at the bias |
+| the startup bench's deck | bias delay (settle_us) |
+| the slicer_match bench's deck, nominal | offset implied by the duty at 60 mV, delay, QUAL threshold, rise and drop times |
+| `benches/lib/board.spice` | the bench crystal's Rm, Lm, Cm and C0 |
+
+The model bench (`model/wake.py agreement`) compares the model's Rneg at A -> 0
+with the rneg bench's transistors. `make model-check` runs the model against its
+own equations (Rneg of 444 ohm for 3.2 mS and slow pins, growth rate, SCLK
+period and duty, QUAL timing, power-down) in Icarus and as a Verilator build.
+
+Figures from `signoff sim signoff/radiant-quartz.toml wake --corner C` and
+`... model --corner tt` on 2026-12-25, extracted core, schematic slicer and
+capacitors:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| gm running / with boost (mS) | 3.70 / 13.95 | 3.27 / 12.17 | 4.21 / 15.76 | 3.36 / 12.66 | 3.31 / 12.30 |
+| knee running / with boost (mV) | 125 / 130 | 141 / 147 | 109 / 113 | 140 / 145 | 140 / 146 |
+| bias delay (us) | 16.2 | 19.9 | 19.7 | 15.4 | 20.4 |
+| slicer offset (mV) | 1.41 | 0.90 | -2.12 | 2.70 | 3.03 |
+| QUAL threshold (mV) | 28.6 | 32.7 | 28.3 | 26.9 | 32.7 |
+| model Rneg running / with boost (ohm) | 608 / 1179 | 415 / 1117 | 559 / 1217 | 602 / 1158 | 470 / 1159 |
+| growth time constant with boost (us) | 53.3 | 56.5 | 51.6 | 54.4 | 54.3 |
+| wake_ms | 0.629 | 0.673 | 0.615 | 0.636 | 0.651 |
+
+At tt the model's Rneg is 608.2 ohm against the transistors' 637.6 ohm, an error
+of 4.6%, and 1179 against 1168 ohm with the boost (0.9%). Every corner meets the
+0.8 ms stretch row. Each wake run takes about 80 s of CPU, nearly all of it in
+the startup and slicer_match decks; the model itself runs in about 1.5 s.
+
+What the model leaves out: the knee comes from M1 at a fixed XOUT, so the fall
+of gm as XOUT swings low into M1's triode region is missing, and the settled
+amplitude after release reads high. The bias delay is the startup bench's
+2 mV settling time, which is later than the moment the amplifier first has
+gain, so the wake figure errs long. The QUAL rise time is taken at twice the
+threshold.
+
+**The first trial of the wake bench read 1.23 ms.** It ran the model by hand with
+trial figures (3.2 and 12.8 mS, 18 pF pins), not from block runs. The bench started PD high at its declaration,
+so the count's asynchronous reset saw no edge, the count stayed unknown and BOOST
+with it, and the model grew on the running gm alone. The bench now raises PD at
+1 ns, as the reset test does, and the same trial read 0.68 ms.
+
+**The model's SCLK stayed high after PD_A in the Verilator build.** Verilator runs
+a non-blocking assignment in an initial block as a blocking one, so the delayed
+edge held the slicer's loop past PD_A. The slicer's delay now sits in its own
+always block, and PD_A gates SCLK directly, as the transistors' cut does.
+
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the range that the
