@@ -342,6 +342,33 @@ a non-blocking assignment in an initial block as a blocking one, so the delayed
 edge held the slicer's loop past PD_A. The slicer's delay now sits in its own
 always block, and PD_A gates SCLK directly, as the transistors' cut does.
 
+## Qualifier through the OpenROAD flow
+
+`make flow` runs `flow/run_flow.sh`, the kit's stock OpenROAD flow on xo_qual
+for sky130hd, in an empty `build/flow` each time. The flow times the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, and
+the flow bench (`make -s flow-figures`) reads each corner's worst slacks and the
+detailed router's violations from the flow's reports, cross-checked against the
+flow's own metrics. In `signoff sim signoff/radiant-quartz.toml flow` on
+2026-12-25 the worst setup slack was 3.94 ns at slow, the worst hold slack
+0.21 ns at fast, and the router left no violation. The worst setup path is the
+6.25 ns bound on the asynchronous QUAL input; the clocked paths keep about 59 ns.
+The flow takes about 70 s of wall time and 80 s of CPU.
+
+The fastest view in the PDK is -40 C at 1.95 V, 30 mV short of the macro's
+1.98 V, so the fast corner is that view. READY, BOOST and PD_A are bounded as
+levels with no hold check, because the MCU and the analog read them as levels,
+not as data timed against CLK_OUT.
+
+**The flow's port buffering put a delay buffer on CLK_OUT.** A clkdlybuf4s15_1
+between the clock gate and the port had a slew of 1.55 ns at slow against a
+1.51 ns limit, and hit its 0.10 pF load limit. `DONT_BUFFER_PORTS = 1` leaves
+the dlclkp_4 driving the port, and the violations are gone.
+
+**Output delays gave a false -44 ns from PD to PD_A.** With output delays and a
+max-delay bound on the same path, the timer subtracts the output delay from the
+bound. The outputs now carry max-delay bounds only.
+
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the range that the
