@@ -43,6 +43,8 @@ let period_low = 1
 let period_high = 0
 let t_last = -1
 meas tran t_last when v(clk_out)=$&half rise=1 td=2u
+let edge_times = vector(201)
+let edge_times[0] = t_last
 let count = 0
 while count < 200
   let t_next = -1
@@ -57,6 +59,7 @@ while count < 200
       let period_high = period
     end
     let t_last = t_next
+    let edge_times[count + 1] = t_next
   else
     let period_high = 1
     let count = 200
@@ -71,5 +74,24 @@ let xin_pp = 0
 meas tran xin_pp pp v(xin) from=2u to=$&t_last
 let xin_amp = xin_pp / 2
 echo "xin_amp_v = $&xin_amp"
+
+* Write the periods for the datasheet curve, only when all 200 were found
+if period_high < 1
+  set tran_plot = $curplot
+  setplot new
+  let cycle = vector(200) + 1
+  let edge_us = cycle
+  let period_ns = cycle
+  let k = 0
+  while k < 200
+    let edge_us[k] = {$tran_plot}.edge_times[k + 1] * 1e6
+    let period_ns[k] = ({$tran_plot}.edge_times[k + 1] - {$tran_plot}.edge_times[k]) * 1e9
+    let k = k + 1
+  end
+  setscale cycle
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ripple_periods.dat edge_us period_ns
+end
 .endc
 .end

@@ -99,5 +99,15 @@ end
 echo "rneg_ohm = $&rneg_ohm"
 echo "rneg_boost_ohm = $&rneg_boost_ohm"
 echo "gm1_ms = $&gm1_ms"
+
+* Sweep 10 to 25 MHz for the datasheet curve, only from a good operating point
+if $op_state > 0
+  ac lin 61 10meg 25meg
+  let rneg_sweep_ohm = -real(v(xlow.xin) - v(xlow.xout))
+  let rneg_boost_sweep_ohm = -real(v(xhigh.xin) - v(xhigh.xout))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata rneg_sweep.dat rneg_sweep_ohm rneg_boost_sweep_ohm
+end
 .endc
 .end
