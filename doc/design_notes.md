@@ -236,6 +236,27 @@ device with `mult` and `m`, which the kit's mismatch terms divide by
 the same gsup at tt as the finger-level one, and the osc bench took 9 min 6 s at
 tt. The ripple bench read 0.507 ns merged against 0.606 ns finger-level at tt.
 
+## Slicer rail damping
+
+**The slicer's rail rang near 20 MHz.** The Rneg sweep of the datasheet showed a
+sharp step near 19.5 MHz at tt and a kink near 14.5 MHz at ss_hot, and a
+scratch transient of the idle slicer, kicked with 100 fC, rang at 18.2 MHz and
+grew to about 9 mV peak to peak at the first stage's input. An .ac run of the
+slicer alone at tt (1 kohm and 18 pF drive) gave 4.1 dB from XIN to the first
+stage's input at 20 MHz and 26 dB to the rail. The rail is a capacitor fed by a
+current source, and the PMOS sources on it, whose gates sit behind Cc and Rb,
+look inductive, so the rail and CRAIL form a resonator. A low-pass in Rb's
+bias path changed nothing, and a rail capacitor of 29 pF only moved the peak to
+about 9 MHz. A resistor of about 2.5 kohm in series with CRAIL removed the peak
+and raised rneg at ss_hot from 405 to 464 ohm, but it moved SCLK's duty at
+0.5 V to 44.7% at fs_hot, because CRAIL no longer supplied the edge current.
+The fix keeps CRAIL on the rail and adds a snubber of 2.5 kohm (res_high_po)
+and 10 pF (MIM) beside it. In `signoff sim` runs of 2026-12-25 after the fix,
+the gain to the first stage's input is at most -1.3 dB up to 100 MHz at tt,
+rneg at ss_hot is 436.5 ohm, SCLK's duty at 0.5 V is 48.2 to 48.5% at fs_hot,
+the duty at 60 mV over 20 samples at fs_hot is 46.88 to 49.69% (46.49% before)
+and period_mod at ss_cold is 0.714 ns (0.787 ns before).
+
 ## Hand analysis
 
 `make hand CORNER=... TEMP=...` runs `scripts/hand_analysis.py` as the hand bench.
