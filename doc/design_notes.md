@@ -247,7 +247,7 @@ stage's input at 20 MHz and 26 dB to the rail. The rail is a capacitor fed by a
 current source, and the PMOS sources on it, whose gates sit behind Cc and Rb,
 look inductive, so the rail and CRAIL form a resonator. A low-pass in Rb's
 bias path changed nothing, and a rail capacitor of 29 pF only moved the peak to
-about 9 MHz. A resistor of about 2.5 kohm in series with CRAIL removed the peak
+about 9 MHz. A resistor of about 5 kohm in series with CRAIL removed the peak
 and raised rneg at ss_hot from 405 to 464 ohm, but it moved SCLK's duty at
 0.5 V to 44.7% at fs_hot, because CRAIL no longer supplied the edge current.
 The fix keeps CRAIL on the rail and adds a snubber of 2.5 kohm (res_high_po)
@@ -294,8 +294,9 @@ pair alone, rail held.
 against the 19.8 pF budget. With the slicer's XIN pin moved to a dummy node in
 a scratch copy of the hand deck, C1 fell to 19.4 pF and Rneg rose from 405 to
 466 ohm; at tt the same edit gave 588 against 638 ohm. The slicer's input
-stage is active at 16 MHz and its effect changes sign with the corner. Nothing
-was mended, since rneg holds 105 ohm of margin at ss_hot.
+stage is active at 16 MHz and its effect changes sign with the corner. These
+figures are from before the slicer's rail was damped (next section), which
+raised rneg at ss_hot to 436.5 ohm (see Slicer rail damping).
 
 ## Real-number model
 
