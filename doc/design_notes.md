@@ -295,7 +295,7 @@ against the 19.8 pF budget. With the slicer's XIN pin moved to a dummy node in
 a scratch copy of the hand deck, C1 fell to 19.4 pF and Rneg rose from 405 to
 466 ohm; at tt the same edit gave 588 against 638 ohm. The slicer's input
 stage is active at 16 MHz and its effect changes sign with the corner. These
-figures are from before the slicer's rail was damped (next section), which
+figures are from before the slicer's rail was damped, which
 raised rneg at ss_hot to 436.5 ohm (see Slicer rail damping).
 
 ## Real-number model
