@@ -13,7 +13,7 @@ TEMP ?= 27
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists build check-corner test qual-tran osc rneg psr gsup stab startup ipd wake layout lvs pex flow
+.PHONY: all netlists build check-corner test qual-tran loss osc rneg psr gsup stab startup ipd edge-timer wake layout lvs pex flow
 
 all: build
 
@@ -56,9 +56,17 @@ osc rneg gsup stab startup ipd: check-corner build
 psr: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) ripple --corner $$name
 
+edge-timer: check-corner build
+	@name=$$($(corner)) && signoff sim $(CONFIG) edge_timer --corner $$name
+
 # Gate-level qualifier alone, 68 us, too long for CI
 qual-tran: check-corner build
 	@name=$$($(corner)) && signoff sim benches/long.toml qual_tran --corner $$name
+
+# Whole macro released, then the crystal opened in a low and in a high SCLK phase,
+# about 16 CPU minutes each, too long for CI
+loss: check-corner build
+	@name=$$($(corner)) && signoff sim benches/long.toml loss loss_high -j 2 --corner $$name
 
 wake flow:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

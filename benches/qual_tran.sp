@@ -17,8 +17,13 @@ xsclk sclk_src 0 0 vdd vdd sclk sky130_fd_sc_hd__clkbuf_4
 xqual qual_src 0 0 vdd vdd qual sky130_fd_sc_hd__buf_2
 xpd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
-* Logic under test
-xdut vdd 0 sclk qual pd clk_out ready boost pd_a xo_qual
+* Logic under test, with the missing-edge timer on a 5 uA VBP diode
+xdut vdd 0 sclk qual pd stop clk_out ready boost pd_a xo_qual
+xtimer vdd 0 sclk vbp pd_a stop xo_edge_timer
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+ibias vbp 0 5u
 
 * Load CLK_OUT with the MCU's clock buffer and wiring
 xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16

@@ -23,8 +23,10 @@ xpins xin xout 0 xtal_pins
 xxtal xin xout crystal vpre={xtal_vpre}
 cqual qual 0 5f
 
-* clock gate held enabled and CLK_OUT load
-xgate sclk vdd 0 0 vdd vdd clk_out sky130_fd_sc_hd__dlclkp_4
+* clock gate held enabled, CLK_OUT driver behind the missing-edge timer, and load
+xtimer vdd 0 sclk vbp pd_a stop xo_edge_timer
+xgate sclk vdd 0 0 vdd vdd gated sky130_fd_sc_hd__dlclkp_1
+xdrive stop gated 0 0 vdd vdd clk_out sky130_fd_sc_hd__and2b_4
 xload clk_out vdd 0 clk_load
 
 * running, boost off, through kit buffers

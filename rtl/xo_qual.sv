@@ -4,6 +4,7 @@ module xo_qual (
     input  logic SCLK,
     input  logic QUAL,
     input  logic PD,
+    input  logic STOP,
     output logic CLK_OUT,
     output logic READY,
     output logic BOOST,
@@ -16,34 +17,59 @@ module xo_qual (
     logic [10:0] count;
     logic        released;
     logic        ready_q;
-    logic [1:0]  pd_sync;
+    logic        stop_request;
+    logic [1:0]  stop_sync;
+    logic        lost_sampled;
+    logic        lost_stopped;
+    logic        lost;
     logic        halt;
     logic        request;
+    logic        gated;
 
-    // Sample PD on falling edges
-    // The pair is held clear while PD is low, so its value only counts once PD is high.
-    always_ff @(negedge SCLK or negedge PD)
-        if (!PD)
-            pd_sync <= 2'b00;
+    // Sample PD and QUAL drops on falling edges
+    // The pair is held clear while PD is low and QUAL high, so a request only counts
+    // once it has held over two falling edges.
+    assign stop_request = PD | ~QUAL;
+
+    always_ff @(negedge SCLK or negedge stop_request)
+        if (!stop_request)
+            stop_sync <= 2'b00;
         else
-            pd_sync <= {pd_sync[0], PD};
+            stop_sync <= {stop_sync[0], stop_request};
 
-    // Stop on sampled PD or a dead crystal
-    assign halt = PD & (pd_sync[1] | ~QUAL);
+    // Latch a QUAL drop after release on the edge that would take a sampled PD
+    always_ff @(negedge SCLK or posedge PD)
+        if (PD)
+            lost_sampled <= 1'b0;
+        else if (stop_sync[0] && released)
+            lost_sampled <= 1'b1;
+
+    // Latch a stopped SCLK
+    // STOP rises only after about 0.5 us without an SCLK edge, so released is settled
+    // when it clocks this flop.
+    always_ff @(posedge STOP or posedge PD)
+        if (PD)
+            lost_stopped <= 1'b0;
+        else
+            lost_stopped <= lost_stopped | released;
+
+    assign lost = lost_sampled | lost_stopped;
+
+    // Stop on sampled PD, on PD with SCLK stopped, or on a loss
+    assign halt = (PD & (stop_sync[1] | STOP)) | lost;
 
     // Count qualified edges
     // A QUAL edge that races SCLK can only leave a count below the true one, so QUAL
-    // needs no synchroniser. The count freezes once released, so a later amplitude dip
-    // that drops QUAL neither turns the boost back on nor stops the MCU's clock.
+    // needs no synchroniser here. The count freezes once released or lost.
     always_ff @(posedge SCLK or posedge PD)
         if (PD)
             count <= '0;
-        else if (!released)
+        else if (!released && !lost)
             count <= QUAL ? count + 11'd1 : '0;
 
-    // Hold the boost off once released
+    // Hold the boost off once released, and after a loss until the next PD
     // A PD pulse too short to be sampled clears the count but leaves the clock running.
-    assign BOOST = ~((count >= 11'(BOOST_EDGES)) | released | PD);
+    assign BOOST = ~((count >= 11'(BOOST_EDGES)) | released | lost | PD);
 
     // Request two edges early
     // The enable flop and the gate's low phase each take one SCLK edge.
@@ -65,18 +91,28 @@ module xo_qual (
     assign READY = ready_q;
 
     // Gate SCLK
-    // The enable moves just after a rising edge, or just after a falling edge when the
-    // sampled PD clears it, so the latch never sees it move near its closing edge.
-    // Size 4 drives the MCU's clkbuf_16 and 100 fF at under a quarter of its rated load.
-    sky130_fd_sc_hd__dlclkp_4 clock_gate (
+    // The enable moves just after a rising edge, or just after a falling edge when a
+    // sampled request clears it, so the latch never sees it move near its closing edge.
+    // STOP only acts once SCLK has stopped.
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (SCLK),
         .GATE (released),
-        .GCLK (CLK_OUT)
+        .GCLK (gated)
+    );
+
+    // Force CLK_OUT low once SCLK has stopped
+    // The latch can't close while SCLK rests high, so the timer acts after it. A stuck
+    // high phase is stretched to the time-out and then ended. Size 4 drives the MCU's
+    // clkbuf_16 and 100 fF at under a quarter of its rated load.
+    sky130_fd_sc_hd__and2b_4 clock_drive (
+        .A_N (STOP),
+        .B   (gated),
+        .X   (CLK_OUT)
     );
 
     // Power down the analog
     // Before release PD acts at once. After release PD_A waits until halt has cleared
-    // the enable, on the sampled PD or on QUAL low once SCLK has stopped.
-    assign PD_A = PD & ~released;
+    // the enable. A loss holds it high until the next PD pulse.
+    assign PD_A = (PD & ~released) | lost;
 
 endmodule

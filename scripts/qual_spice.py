@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-DEFAULT_PORTS = ["VDD", "VSS", "SCLK", "QUAL", "PD", "CLK_OUT", "READY", "BOOST", "PD_A"]
+DEFAULT_PORTS = ["VDD", "VSS", "SCLK", "QUAL", "PD", "STOP", "CLK_OUT", "READY", "BOOST", "PD_A"]
 POWER_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 RAILS = {"VDD", "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'b1": "VDD", "1'h0": "VSS", "1'h1": "VDD"}

@@ -9,8 +9,9 @@ xwires XIN XOUT VSS xo_pin_wires
 * load capacitors
 xcaps XIN XOUT VSS xo_caps
 
-* slicer and qualifier
+* slicer, missing-edge timer and qualifier
 xslicer VDD VSS XIN VBP PD_A SCLK QUAL xo_slicer
-xqual VDD VSS SCLK QUAL PD CLK_OUT READY BOOST PD_A xo_qual
+xtimer VDD VSS SCLK VBP PD_A STOP xo_edge_timer
+xqual VDD VSS SCLK QUAL PD STOP CLK_OUT READY BOOST PD_A xo_qual
 
 .ends

@@ -13,11 +13,16 @@ module qual_bench;
     localparam int      BOOST_EDGES   = 1024;
     localparam int      RELEASE_EDGES = 1056;
     localparam int      PD_STEPS      = 32;
+    localparam int      QUAL_STEPS    = 32;
+    localparam realtime STOP_LEAST    = 250ns;
+    localparam realtime STOP_MOST     = 1us;
+    localparam realtime LOSS_HOLD     = 5us;
+    localparam realtime GATE_SETUP    = 5ns;
 
     logic PD;
     logic alive = 1'b1;
     logic dip = 1'b0;
-    wire  SCLK, QUAL, CLK_OUT, READY, BOOST, PD_A;
+    wire  SCLK, QUAL, STOP, CLK_OUT, READY, BOOST, PD_A;
 
     int   failures = 0;
     logic running = 1'b0;
@@ -25,9 +30,11 @@ module qual_bench;
     int   qualified = 0;
     realtime clock_rise = -1s;
     realtime clock_fall = -1s;
+    realtime gate_moved = -1s;
+    realtime pd_a_rose = -1s;
 
     qual_source #(.HALF_PERIOD(HALF_PERIOD)) source (
-        .PD_A, .BOOST, .alive, .dip, .SCLK, .QUAL
+        .PD_A, .BOOST, .alive, .dip, .SCLK, .QUAL, .STOP
     );
 
     xo_qual dut (.*);
@@ -53,6 +60,16 @@ module qual_bench;
             fail("CLK_OUT is unknown");
         end
     end
+
+    // Check that the gate's enable never moves just before SCLK rises
+    // The latch closes on that edge, so an enable moving then can cut a runt.
+    always @(dut.clock_gate.GATE) gate_moved = $realtime;
+
+    always @(posedge SCLK)
+        if (gate_moved > $realtime - GATE_SETUP)
+            fail($sformatf("enable moved %0.2f ns before SCLK rose", $realtime - gate_moved));
+
+    always @(posedge PD_A) pd_a_rose = $realtime;
 
     always @(posedge CLK_OUT) begin
         #(SETTLE);
@@ -87,8 +104,8 @@ module qual_bench;
     end
 
     // Release PD and check the outputs that follow at once
-    task automatic power_up();
-        #1us;
+    task automatic power_up(realtime held = 1us);
+        #(held);
         qualified = 0;
         released_seen = 1'b0;
         running = 1'b1;
@@ -99,15 +116,13 @@ module qual_bench;
         if (READY !== 1'b0 || CLK_OUT !== 1'b0) fail("clock out before qualification");
     endtask
 
-    // Raise PD and time PD_A against a limit
+    // Time PD_A against a limit
     // With SCLK running and the clock released, PD_A must wait for exactly two
     // falling edges, which is the synchroniser's depth.
-    task automatic power_down(realtime limit, string label, int falling_edges = -1);
+    task automatic await_pd_a(realtime limit, string label, int falling_edges = -1);
         realtime raised_at;
         int      edges = 0;
-        running = 1'b0;
         raised_at = $realtime;
-        PD = 1'b1;
         fork
             wait (PD_A === 1'b1);
             #(limit + 1ps);
@@ -124,6 +139,27 @@ module qual_bench;
         #(SETTLE);
         if (READY !== 1'b0) fail($sformatf("%s: READY high after PD_A", label));
         if (CLK_OUT !== 1'b0) fail($sformatf("%s: CLK_OUT high after PD_A", label));
+    endtask
+
+    // Raise PD and time PD_A
+    task automatic power_down(realtime limit, string label, int falling_edges = -1);
+        running = 1'b0;
+        PD = 1'b1;
+        await_pd_a(limit, label, falling_edges);
+    endtask
+
+    // Check that a loss holds with PD low
+    // PD_A, READY, BOOST and CLK_OUT must not move until the next PD pulse.
+    task automatic hold_lost(string label);
+        if (PD_A !== 1'b1 || READY !== 1'b0 || BOOST !== 1'b0 || CLK_OUT !== 1'b0)
+            fail($sformatf("%s: PD_A = %b, READY = %b, BOOST = %b, CLK_OUT = %b after the loss",
+                           label, PD_A, READY, BOOST, CLK_OUT));
+        fork
+            #(LOSS_HOLD);
+            @(PD_A or READY or BOOST or CLK_OUT)
+                fail($sformatf("%s: the loss did not hold", label));
+        join_any
+        disable fork;
     endtask
 
     task automatic wait_release();
@@ -160,10 +196,61 @@ module qual_bench;
         if (qualified != edges) fail($sformatf("qualified edge %0d never came", edges));
     endtask
 
+    // Drop QUAL while SCLK runs, after release
+    task automatic drop_qual(realtime delay, string label);
+        power_up();
+        wait_release();
+        repeat (3) @(posedge SCLK);
+        #(delay);
+        running = 1'b0;
+        dip = 1'b1;
+        await_pd_a(SAMPLED_LIMIT, label, 2);
+        hold_lost(label);
+        dip = 1'b0;
+        PD = 1'b1;
+    endtask
+
+    // Stop the crystal after release with PD low, SCLK resting high or low
+    // CLK_OUT must end low one time-out after the last SCLK edge, with no short pulse.
+    // With QUAL first, QUAL falls while SCLK rests, so no falling edge can sample it.
+    task automatic stop_sclk(bit high, realtime timeout, bit qual_first, realtime held, string label);
+        realtime last_edge;
+        PD = 1'b1;
+        power_up(held);
+        wait_release();
+        source.stop_delay = timeout;
+        if (qual_first)
+            source.qual_loss = 100ns;
+        if (high)
+            @(posedge SCLK);
+        else
+            @(negedge SCLK);
+        last_edge = $realtime;
+        #10ns;
+        running = 1'b0;
+        alive = 1'b0;
+        await_pd_a(timeout + 50ns, label);
+        if (high) begin
+            $display("  %s: CLK_OUT fell %0.2f ns after the last SCLK edge", label, clock_fall - last_edge);
+            if (clock_fall < last_edge + timeout || clock_fall > last_edge + timeout + 10ns)
+                fail($sformatf("%s: CLK_OUT fell %0.2f ns after the last edge, timer at %0.1f ns",
+                               label, clock_fall - last_edge, timeout));
+        end else if (clock_rise > last_edge) begin
+            fail($sformatf("%s: CLK_OUT rose after SCLK stopped low", label));
+        end
+        if (pd_a_rose < last_edge + timeout || pd_a_rose > last_edge + timeout + 10ns)
+            fail($sformatf("%s: PD_A rose %0.2f ns after the last edge, timer at %0.1f ns",
+                           label, pd_a_rose - last_edge, timeout));
+        hold_lost(label);
+        alive = 1'b1;
+        source.stop_delay = 500ns;
+        source.qual_loss = 1500ns;
+    endtask
+
     // Stop a bench that hangs
     initial begin
-        #10ms;
-        fail("bench did not finish within 10 ms");
+        #20ms;
+        fail("bench did not finish within 20 ms");
         $display("failures = %0d", failures);
         $finish;
     end
@@ -176,15 +263,30 @@ module qual_bench;
         $display("power-up: PD_A = %b, READY = %b, CLK_OUT = %b", PD_A, READY, CLK_OUT);
         if (PD_A !== 1'b1 || READY !== 1'b0 || CLK_OUT !== 1'b0) fail("wrong state at power-up");
 
-        // Release and keep running through a QUAL dip
+        // Release, ride out a QUAL dip that spans one falling edge, then latch a
+        // longer one as a loss and restart on a PD pulse
         $display("release");
         power_up();
         wait_release();
         repeat (20) @(posedge SCLK);
-        $display("QUAL dip after release");
+        $display("short QUAL dip after release");
+        @(negedge SCLK);
+        #20ns;
         dip = 1'b1;
+        #40ns;
+        dip = 1'b0;
+        repeat (20) @(posedge SCLK);
+        $display("QUAL dip after release");
+        running = 1'b0;
+        dip = 1'b1;
+        await_pd_a(SAMPLED_LIMIT, "QUAL dip after release", 2);
+        hold_lost("QUAL dip after release");
         #3us;
         dip = 1'b0;
+        hold_lost("QUAL back after the loss");
+        PD = 1'b1;
+        power_up();
+        wait_release();
         repeat (20) @(posedge SCLK);
 
         // Ignore a PD pulse too short to sample
@@ -232,6 +334,20 @@ module qual_bench;
             #(step * PERIOD / PD_STEPS + 0.3ns);
             power_down(SAMPLED_LIMIT, $sformatf("step %0d", step), 2);
         end
+
+        // Drop QUAL across one SCLK period while SCLK runs
+        $display("QUAL drop stepped over %0d positions", QUAL_STEPS);
+        for (int step = 0; step < QUAL_STEPS; step++)
+            drop_qual(step * PERIOD / QUAL_STEPS + 0.3ns, $sformatf("QUAL step %0d", step));
+
+        // Stop SCLK with PD low, at both ends of the timer's range
+        // A short PD pulse restarts as well as a long one.
+        $display("SCLK stopped with PD low");
+        stop_sclk(1'b1, STOP_LEAST, 1'b0, 1us, "stopped high, shortest time-out");
+        stop_sclk(1'b1, STOP_MOST, 1'b1, 20ns, "stopped high, longest time-out, QUAL first");
+        stop_sclk(1'b0, STOP_LEAST, 1'b1, 1us, "stopped low, shortest time-out, QUAL first");
+        stop_sclk(1'b0, STOP_MOST, 1'b0, 20ns, "stopped low, longest time-out");
+        PD = 1'b1;
 
         // Power down with a dead crystal
         $display("dead crystal");

@@ -4,7 +4,7 @@
 
 module qual_reset_test;
 
-    logic SCLK, QUAL, PD;
+    logic SCLK, QUAL, PD, STOP;
     wire  CLK_OUT, READY, BOOST, PD_A;
     int   unknown = 0;
     int   wrong = 0;
@@ -25,11 +25,13 @@ module qual_reset_test;
 
     initial begin
         // Power up with PD high, SCLK stopped and QUAL low
-        // Inputs are unknown until the supply is up at 1 ns.
+        // Inputs are unknown until the supply is up at 1 ns. The timer's nodes start
+        // discharged, which reads as a stopped SCLK.
         #1;
         PD = 1'b1;
         SCLK = 1'b0;
         QUAL = 1'b0;
+        STOP = 1'b1;
         #500;
 
         $display("reset test at %0.0f ns", $realtime);

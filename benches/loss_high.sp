@@ -1,0 +1,15 @@
+loss_high: whole macro released, then the crystal opened in an SCLK high phase
+.include $ROOT/spice/xo_core.spice
+.include $ROOT/spice/xo_wires.spice
+.include $ROOT/benches/lib/radiant_quartz_cosim.spice
+.include $ROOT/benches/lib/board.spice
+
+* Precharge the crystal to its settled swing, so that the release comes early,
+* and open its XIN lead once the clock has run for a while. The open lead keeps
+* the crystal's own loop through C0, so the tank rings on by itself.
+.param xtal_vpre=2000
+
+* SCLK rests at the level it had when the drive went, here high
+.param t_open=110.035u
+.include $ROOT/benches/lib/loss_run.spice
+.end
