@@ -4,6 +4,8 @@ Missing-edge timer block bench
 * rests low from 6.55 us and runs from 7.55 us until power-down at 8.05 us.
 * Each switch falls in the middle of a phase, so the drive stays continuous.
 .param freq=16e6
+.include $ROOT/benches/lib/board.spice
+
 .param t_release=0.3u t_pd=8.046875u
 .param t_run=0.546875u t_high=2.515625u t_resume=4.515625u t_low=6.546875u t_last=7.546875u
 
@@ -32,10 +34,12 @@ bsclk sclk_src 0 v = {vdd} * (time < {t_run} ? 0 : time < {t_high} ? 0.5 + 0.5 *
 + : time < {t_last} ? 0 : time < {t_pd} ? 0.5 + 0.5 * tanh(20 * sin(2 * pi * {freq} * time)) : 0)
 xsclk sclk_src 0 0 vddb vddb sclk sky130_fd_sc_hd__clkbuf_4
 
-* block under test, loaded as in the macro
+* block under test, loaded as in the macro: clock gate held enabled, CLK_OUT
+* driver behind it and the MCU's clock buffer
 xdut vddt 0 sclk vbp pd_a stop xo_edge_timer
-xqual sclk vddb 0 0 vddb vddb sclk_load sky130_fd_sc_hd__dlclkp_1
-xforce stop sclk_load 0 0 vddb vddb force_load sky130_fd_sc_hd__and2b_4
+xgate sclk vddb 0 0 vddb vddb gated sky130_fd_sc_hd__dlclkp_1
+xdrive stop gated 0 0 vddb vddb clk_out sky130_fd_sc_hd__and2b_4
+xload clk_out vddb 0 clk_load
 cstop stop 0 5f
 
 * two more timers from a supply ramp with PD_A low, SCLK resting low and high
@@ -46,7 +50,7 @@ xrise1 vddr 0 vddr vbp 0 stop_rise1 xo_edge_timer
 
 .control
 set num_threads=1
-save v(sclk) v(stop) v(pd_a) i(vddt) v(stop_rise0) v(stop_rise1) v(vddr)
+save v(sclk) v(stop) v(pd_a) v(clk_out) i(vddt) v(stop_rise0) v(stop_rise1) v(vddr)
 tran 0.1n 10u 0 1n
 let half = vsup / 2
 
@@ -85,6 +89,33 @@ echo "stop_high_us = $&high_us"
 echo "stop_low_us = $&low_us"
 echo "stop_timeout_us = $&high_us"
 echo "stop_timeout_us = $&low_us"
+
+* CLK_OUT: the stuck high phase is whole and ends with STOP, and nothing
+* follows SCLK resting low
+let t_forced = -1
+meas tran t_forced when v(clk_out)=$&half fall=1 td=2.5u
+let forced_us = -1
+let forced_lag_ns = 1e3
+let high_least = -1
+let low_most = 10
+if t_forced > t_last_rise & t_last_rise > 0
+  let forced_us = (t_forced - t_last_rise) * 1e6
+  let t_hold_from = t_last_rise + 2n
+  let t_hold_to = t_forced - 1n
+  meas tran high_least min v(clk_out) from=$&t_hold_from to=$&t_hold_to
+end
+if t_forced > 0 & t_stop_high > 0
+  let forced_lag_ns = (t_forced - t_stop_high) * 1e9
+end
+let t_rest_from = t_last_fall + 2n
+meas tran low_most max v(clk_out) from=$&t_rest_from to=7.5u
+let forced = 0
+if high_least > 0.9 * vsup & forced_lag_ns >= 0 & forced_lag_ns < 5 & low_most < 0.1 * vsup
+  let forced = 1
+end
+echo "clk_forced_after_us = $&forced_us"
+echo "clk_forced_lag_ns = $&forced_lag_ns"
+echo "clk_forced_low = $&forced"
 
 * STOP clears on the first rising edge after release and on the first edge after a rest
 let start_ns = 1e3

@@ -9,7 +9,7 @@ loss: whole macro released, then the crystal opened in an SCLK low phase
 * the crystal's own loop through C0, so the tank rings on by itself.
 .param xtal_vpre=2000
 
-* SCLK rests at the level it had when the drive went, here low
+* Open the lead in an SCLK low phase
 .param t_open=110u
 .include $ROOT/benches/lib/loss_run.spice
 .end

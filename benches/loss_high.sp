@@ -9,7 +9,7 @@ loss_high: whole macro released, then the crystal opened in an SCLK high phase
 * the crystal's own loop through C0, so the tank rings on by itself.
 .param xtal_vpre=2000
 
-* SCLK rests at the level it had when the drive went, here high
+* Open the lead in an SCLK high phase, which stretches the last CLK_OUT pulse
 .param t_open=110.035u
 .include $ROOT/benches/lib/loss_run.spice
 .end
