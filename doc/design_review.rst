@@ -149,9 +149,14 @@ netlists. The numbering follows the plan's review table.
      - serious
      - An analog missing-edge timer forces CLK_OUT low once SCLK has stopped
        for about 0.5 us, so a stuck phase is stretched, never shortened.
-     - Not built yet (``clock_loss`` in ``signoff/pending``). Planned: logic
-       bench with SCLK stopping high and low, and one transistor run with the
-       crystal opened after release.
+     - Logic bench: SCLK stopped high and low with PD low, at time-outs of
+       250 ns and 1 us, CLK_OUT ends low one time-out after the last edge with
+       no short pulse. Own rows stop_timeout and stop_forces_low on the
+       edge_timer bench at every corner. ``make loss`` at tt (crystal opened
+       in a low and in a high SCLK phase): CLK_OUT ends low, READY falls,
+       PD_A rises. With the present slicer SCLK rests low by itself within
+       about 0.4 us, so the whole-macro run does not show the timer ending a
+       stuck high phase; the timer bench and the logic bench do.
    * - 13
      - A cracked crystal drops QUAL while SCLK still toggles for about 100 us.
        An enable cleared at a random phase then lands inside the gate's setup
@@ -159,8 +164,11 @@ netlists. The numbering follows the plan's review table.
      - serious
      - The QUAL drop is sampled on SCLK's falling edge through the same two
        flops as PD. Only the stopped-SCLK timer acts at once.
-     - Not built yet (``clock_loss``). Planned: logic bench with QUAL dropped
-       at every phase of one SCLK period while SCLK runs.
+     - Logic bench: QUAL dropped at 32 positions over one SCLK period while
+       SCLK runs. PD_A follows after exactly two falling edges and every
+       CLK_OUT pulse is whole, and a check flags any enable change within
+       5 ns before a rising SCLK edge. A dip spanning one falling edge is
+       ignored.
    * - 14
      - Release comes at about 3 to 4.7 times the QUAL threshold. With a 4 mV
        slicer offset sigma a 2.75-sigma offset gives 44.5% duty at a 64 mV
@@ -189,8 +197,10 @@ netlists. The numbering follows the plan's review table.
      - minor
      - A clock loss latches READY low, CLK_OUT low, PD_A high and the boost
        off until the next PD pulse.
-     - Not built yet (``clock_loss``). Planned: logic bench and the
-       transistor run with the crystal opened.
+     - Logic bench on the stand-in and on the model: after a loss PD_A,
+       READY, BOOST and CLK_OUT hold for 5 us with PD low, and only a PD
+       pulse restarts. ``make loss`` at tt: BOOST near 0 V, PD_A 1.8 V, the
+       macro's current falls from 322 uA to about 1 uA.
    * - 17
      - The model needs the slicer offset and QUAL's rise and drop times,
        which the wake bench's listed block runs did not produce.

@@ -17,6 +17,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports SCLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__and2_2 -pin X [get_ports QUAL]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports PD]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports STOP]
 set_load 0.103 [get_ports CLK_OUT]
 set_load 0.010 [get_ports {READY BOOST PD_A}]
 
@@ -24,8 +25,10 @@ set_load 0.010 [get_ports {READY BOOST PD_A}]
 # PD and QUAL have no clock to be timed against. PD releases the count's reset while SCLK
 # is held low, or while the count is frozen after release, and is otherwise sampled by two
 # flops on SCLK's falling edge. A QUAL edge that races SCLK can only leave the count low.
+# STOP, from the missing-edge timer, rises only once SCLK has rested for about 0.5 us,
+# so it clocks the loss flop and forces CLK_OUT low with no clock to be timed against.
 # Each path must settle within a tenth of a period and has no hold or removal check.
-set async_inputs [get_ports {PD QUAL}]
+set async_inputs [get_ports {PD QUAL STOP}]
 set_max_delay [expr {0.1 * $sclk_period}] -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

@@ -181,60 +181,82 @@ def interpolate(xs, ys, x):
     return ys[k - 1] + t * (ys[k] - ys[k - 1])
 
 
-def harmonics(xs, ys, bias, amplitude, points=256):
-    # Mean and fundamental of the current under a cosine drive
+def swing_grid(table, level, count):
+    # Arrange the fixtures' sweeps as a grid over bias and swing
+    # Each fixture holds one bias, read as its XIN at zero swing.
+    swings = table["u"]
+    if any(b <= a for a, b in zip(swings, swings[1:])):
+        raise BlockError("the swing sweep does not rise")
+    biases = [interpolate(swings, table[f"x_{level}_{k}"], 0.0) for k in range(count)]
+    if any(b <= a for a, b in zip(biases, biases[1:])):
+        raise BlockError(f"the {level} fixtures' biases do not rise: {biases}")
+    currents = [table[f"i_{level}_{k}"] for k in range(count)]
+    return biases, swings, currents
+
+
+def grid_current(grid, x, y):
+    # Bilinear current at a point, held at the grid's edge beyond it
+    xs, ys, currents = grid
+    x = min(max(x, xs[0]), xs[-1])
+    y = min(max(y, ys[0]), ys[-1])
+    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    low = currents[i][j] + tx * (currents[i + 1][j] - currents[i][j])
+    high = currents[i][j + 1] + tx * (currents[i + 1][j + 1] - currents[i][j + 1])
+    return low + ty * (high - low)
+
+
+def harmonics(grid, bias, amplitude, points=128):
+    # Mean and fundamental of the core's current under the Pierce swing
     mean = 0.0
     first = 0.0
     for k in range(points):
-        theta = 2 * math.pi * k / points
-        current = interpolate(xs, ys, bias + amplitude * math.cos(theta))
+        phase = math.cos(2 * math.pi * k / points)
+        current = grid_current(grid, bias, amplitude * phase)
         mean += current
-        first += current * math.cos(theta)
+        first += current * phase
     return mean / points, 2 * first / points
 
 
-def describing_gain(xs, ys, x_op, amplitude):
-    # Fundamental transconductance at a swing, with the mean current held
-    # The self-biased stage keeps its mean current equal to the load's, so
-    # the gate's bias falls as the swing grows.
-    # Below a sweep that starts with the device off, the current is taken as zero.
-    current = interpolate(xs, ys, x_op)
-    low, high = xs[0] + amplitude, xs[-1] - amplitude
-    if abs(ys[0]) < 0.01 * abs(current):
-        low = xs[0]
-    if low >= high:
-        raise BlockError(f"swing {amplitude} V exceeds the sweep")
-    if harmonics(xs, ys, low, amplitude)[0] > current or harmonics(xs, ys, high, amplitude)[0] < current:
-        raise BlockError(f"no bias holds the mean current at {amplitude} V")
-    for _ in range(60):
+def describing_gain(grid, amplitude):
+    # Fundamental transconductance at a swing, with no mean current
+    # Rf ties both pins' mean to one bias, and C2 passes no DC, so the bias
+    # settles where the core's mean current at XOUT is zero.
+    xs = grid[0]
+    low, high = xs[0], xs[-1]
+    if harmonics(grid, low, amplitude)[0] > 0 or harmonics(grid, high, amplitude)[0] < 0:
+        raise BlockError(f"no bias gives zero mean current at {amplitude} V")
+    for _ in range(50):
         middle = (low + high) / 2
-        if harmonics(xs, ys, middle, amplitude)[0] < current:
+        if harmonics(grid, middle, amplitude)[0] < 0:
             low = middle
         else:
             high = middle
-    return harmonics(xs, ys, (low + high) / 2, amplitude)[1] / amplitude
+    return harmonics(grid, (low + high) / 2, amplitude)[1] / amplitude
 
 
-def knee_amplitude(xs, ys, x_op, largest=0.8):
+def knee_amplitude(grid, largest=0.85):
     # Swing at which gm falls to half, as the model's knee
     # The model's factor 1 / sqrt(1 + (A / knee)^2) is one half at A = knee sqrt(3).
-    small = describing_gain(xs, ys, x_op, 1e-3)
+    small = describing_gain(grid, 1e-3)
     if small <= 0:
-        raise BlockError("the current does not rise with XIN")
+        raise BlockError("the core's current does not rise with XIN")
     low = 1e-3
     high = None
     amplitude = low
     while amplitude < largest:
         amplitude *= 1.25
-        if describing_gain(xs, ys, x_op, amplitude) / small < 0.5:
+        if describing_gain(grid, amplitude) / small < 0.5:
             high = amplitude
             break
         low = amplitude
     if high is None:
         raise BlockError(f"gm does not fall to half below {largest} V")
-    for _ in range(40):
+    for _ in range(30):
         middle = (low + high) / 2
-        if describing_gain(xs, ys, x_op, middle) / small < 0.5:
+        if describing_gain(grid, middle) / small < 0.5:
             high = middle
         else:
             low = middle

@@ -9,8 +9,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from blocks import (ROOT, BlockError, compose_deck, crystal, describing_gain, knee_amplitude,
-                    log, one_figure, read_figures, read_table, run_ngspice, two_port)
+from blocks import (ROOT, BlockError, compose_deck, crystal, knee_amplitude,
+                    log, one_figure, read_figures, read_table, run_ngspice, swing_grid, two_port)
 
 MODEL = os.path.join(ROOT, "model")
 BENCHES = os.path.join(ROOT, "benches")
@@ -18,6 +18,7 @@ KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 TIME_STEP_NS = 10
 START_AMP_V = 1e-6
+CORE_DC_FIXTURES = 10
 
 
 def environment():
@@ -51,14 +52,14 @@ def amplifier_figures(env):
             raise BlockError(f"core_y: {label} stage has gm {stage['gm']:.4g} S and "
                              f"C {stage['c1']:.4g}, {stage['c2']:.4g}, {stage['c3']:.4g} F")
 
-    # Take the large-signal fall of gm from the DC curve
-    params = {"vin_low": figure["xin_op_v"], "vout_low": figure["xout_op_v"],
-              "vin_high": figure["xin_op_v"], "vout_high": figure["xout_op_v"]}
+    # Take the large-signal fall of gm from the core's DC current along the swing
+    params = {"vop": figure["xin_op_v"], "ratio": run["c1"] / run["c2"]}
     block_run(env, "core_dc", os.path.join(MODEL, "blocks", "core_dc.sp"), params)
-    table = read_table(os.path.join(env["SIGNOFF_DIR"], "core_dc.dat"),
-                       ["v_low", "i_low", "v_high", "i_high"])
-    run["knee"], run["gm_dc"] = knee_amplitude(table["v_low"], table["i_low"], figure["xin_op_v"])
-    wake["knee"], wake["gm_dc"] = knee_amplitude(table["v_high"], table["i_high"], figure["xin_op_v"])
+    columns = ["u"] + [f"{kind}_{level}_{k}" for level in ("low", "high")
+                       for k in range(CORE_DC_FIXTURES) for kind in ("x", "i")]
+    table = read_table(os.path.join(env["SIGNOFF_DIR"], "core_dc.dat"), columns)
+    for level, stage in (("low", run), ("high", wake)):
+        stage["knee"], stage["gm_dc"] = knee_amplitude(swing_grid(table, level, CORE_DC_FIXTURES))
     return run, wake
 
 
@@ -87,7 +88,18 @@ def slicer_figures(env):
     return figure
 
 
-def plusargs(run, wake, arm, settle=None, slicer=None):
+def timer_figures(env):
+    # Take the missing-edge time-outs from the timer's own deck
+    text = block_run(env, "edge_timer", os.path.join(BENCHES, "edge_timer.sp"))
+    values = read_figures(text, ["stop_high_us", "stop_low_us"], "edge_timer")
+    figure = {name: one_figure(values, name) for name in ("stop_high_us", "stop_low_us")}
+    for name, value in figure.items():
+        if not 0 < value < 5:
+            raise BlockError(f"edge_timer: {name} = {value}")
+    return figure
+
+
+def plusargs(run, wake, arm, settle=None, slicer=None, timer=None):
     args = {
         "gm_run": run["gm"], "gm_wake": wake["gm"],
         "knee_run": run["knee"], "knee_wake": wake["knee"],
@@ -105,6 +117,8 @@ def plusargs(run, wake, arm, settle=None, slicer=None):
             "qual_threshold": slicer["qual_threshold_mv"] * 1e-3,
             "qual_rise": slicer["qual_rise_us"] * 1e3,
             "qual_drop": slicer["qual_drop_us"] * 1e3,
+            "stop_high": timer["stop_high_us"] * 1e3,
+            "stop_low": timer["stop_low_us"] * 1e3,
         })
     return [f"+{name}={value:.9g}" for name, value in args.items()]
 
@@ -114,6 +128,7 @@ def run_model(env, args, names):
     work = env["SIGNOFF_DIR"]
     image = os.path.join(work, "wake.vvp")
     sources = [os.path.join(MODEL, "wake_bench.sv"), os.path.join(MODEL, "xo_model.sv"),
+               os.path.join(MODEL, "xo_edge_timer_model.sv"),
                os.path.join(ROOT, "rtl", "xo_qual.sv"),
                os.path.join(KIT_VERILOG, "primitives.v"), os.path.join(KIT_VERILOG, "sky130_fd_sc_hd.v")]
     for path in sources:
@@ -161,13 +176,15 @@ def wake(env):
     run, boosted = amplifier_figures(env)
     settle = bias_figures(env)
     slicer = slicer_figures(env)
+    timer = timer_figures(env)
     figures = amplifier_report(run, boosted)
     figures.update({"bias_delay_us": settle, "offset_mv": slicer["release_offset_mv"],
                     "slicer_delay_ns": slicer["slicer_delay_ns"],
                     "qual_threshold_mv": slicer["qual_threshold_mv"],
-                    "qual_rise_us": slicer["qual_rise_us"], "qual_drop_us": slicer["qual_drop_us"]})
+                    "qual_rise_us": slicer["qual_rise_us"], "qual_drop_us": slicer["qual_drop_us"],
+                    "stop_high_us": timer["stop_high_us"], "stop_low_us": timer["stop_low_us"]})
     envelope = os.path.join(env["SIGNOFF_DIR"], "wake_envelope.csv")
-    args = plusargs(run, boosted, arm, settle, slicer) + [f"+envelope={envelope}"]
+    args = plusargs(run, boosted, arm, settle, slicer, timer) + [f"+envelope={envelope}"]
     figures.update(run_model(env, args, ["model_rneg_ohm", "model_rneg_boost_ohm",
                                          "model_growth_us", "wake_ms"]))
     print_figures(figures)

@@ -8,7 +8,7 @@ module wake_bench;
     localparam realtime T_LIMIT   = 5ms;
 
     logic PD;
-    wire  SCLK, QUAL, CLK_OUT, READY, BOOST, PD_A;
+    wire  SCLK, QUAL, STOP, CLK_OUT, READY, BOOST, PD_A;
 
     int      envelope = 0;
     string   envelope_path;
@@ -18,6 +18,8 @@ module wake_bench;
     real     release_amp = 0.0;
 
     xo_model model (.PD_A, .BOOST, .alive(1'b1), .dip(1'b0), .SCLK, .QUAL);
+
+    xo_edge_timer_model timer (.PD_A, .SCLK, .STOP);
 
     xo_qual dut (.*);
 

@@ -59,32 +59,54 @@ def test_two_port_recovers_the_stage():
     assert swapped["gm"] < 0
 
 
-def square_law(k=2e-3, threshold=0.45, low=0.2, high=1.2, step=0.002):
-    xs = [low + step * n for n in range(int((high - low) / step) + 1)]
-    return xs, [k * max(0.0, x - threshold) ** 2 for x in xs]
+def swing_table(current, biases, swings):
+    # Lay out a fixture table as the core_dc deck writes it
+    table = {"u": list(swings)}
+    for k, bias in enumerate(biases):
+        table[f"x_low_{k}"] = [bias + u for u in swings]
+        table[f"i_low_{k}"] = [current(bias, u) for u in swings]
+    return table
+
+
+def square_law(bias, u, k=2e-3, threshold=0.45, load=45e-6):
+    return k * max(0.0, bias + u - threshold) ** 2 - load
+
+
+BIASES = [0.20 + 0.02 * n for n in range(31)]
+SWINGS = [-0.6 + 0.005 * n for n in range(241)]
 
 
 def test_describing_gain_of_a_square_law():
-    # gm = 2 K (V - Vt) at a small swing, and the fall at a large one
-    print("describing function of a square-law device")
-    xs, ys = square_law()
-    small = blocks.describing_gain(xs, ys, 0.6, 1e-3)
-    assert small == pytest.approx(2 * 2e-3 * 0.15, rel=0.01)
-    large = blocks.describing_gain(xs, ys, 0.6, 0.4)
+    # With 45 uA of load the bias settles 0.15 V over threshold, so gm is 0.6 mS
+    print("describing function of a square-law device with its mean current held")
+    grid = blocks.swing_grid(swing_table(square_law, BIASES, SWINGS), "low", len(BIASES))
+    small = blocks.describing_gain(grid, 1e-3)
+    assert small == pytest.approx(2 * 2e-3 * 0.15, rel=0.02)
+    large = blocks.describing_gain(grid, 0.4)
     assert large < 0.6 * small
-    knee, gm = blocks.knee_amplitude(xs, ys, 0.6)
+    knee, gm = blocks.knee_amplitude(grid, largest=0.5)
     assert gm == pytest.approx(small, rel=1e-6)
-    half = blocks.describing_gain(xs, ys, 0.6, knee * math.sqrt(3))
+    half = blocks.describing_gain(grid, knee * math.sqrt(3))
     assert half / small == pytest.approx(0.5, abs=0.01)
 
 
 def test_describing_gain_of_a_line():
     print("describing function of a linear device")
-    xs = [0.01 * n for n in range(121)]
-    ys = [1e-3 * x for x in xs]
-    assert blocks.describing_gain(xs, ys, 0.6, 0.3) == pytest.approx(1e-3, rel=1e-3)
+    grid = blocks.swing_grid(swing_table(lambda bias, u: 1e-3 * (bias + u - 0.6), BIASES, SWINGS),
+                             "low", len(BIASES))
+    assert blocks.describing_gain(grid, 0.3) == pytest.approx(1e-3, rel=1e-3)
     with pytest.raises(blocks.BlockError):
-        blocks.knee_amplitude(xs, ys, 0.6, largest=0.5)
+        blocks.knee_amplitude(grid, largest=0.5)
+
+
+def test_swing_grid_needs_rising_biases():
+    print("fixtures out of order")
+    table = swing_table(square_law, list(reversed(BIASES)), SWINGS)
+    with pytest.raises(blocks.BlockError):
+        blocks.swing_grid(table, "low", len(BIASES))
+    table = swing_table(square_law, BIASES, list(reversed(SWINGS)))
+    with pytest.raises(blocks.BlockError):
+        blocks.swing_grid(table, "low", len(BIASES))
 
 
 def test_error_in_both_orders():

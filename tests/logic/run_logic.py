@@ -9,7 +9,11 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RESET_TEST = [os.path.join(HERE, "qual_reset_test.sv")]
+ROOT = os.path.dirname(os.path.dirname(HERE))
 BENCH = [os.path.join(HERE, "qual_bench.sv"), os.path.join(HERE, "qual_source.sv")]
+MODEL_BENCH = [os.path.join(HERE, "model_bench.sv"), os.path.join(ROOT, "model", "xo_model.sv"),
+               os.path.join(ROOT, "model", "xo_edge_timer_model.sv")]
+MODEL_ARGS = os.path.join(ROOT, "tests", "cases", "logic_model.args")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
 
 
@@ -21,7 +25,7 @@ def log(message):
     print(f"logic: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(name, sources, models, out_dir, expected):
+def simulate(name, sources, models, out_dir, expected, plusargs=()):
     # Compile and run one bench, and return its figures
     image = os.path.join(out_dir, f"{name}.vvp")
     log_path = os.path.join(out_dir, f"{name}.log")
@@ -31,7 +35,7 @@ def simulate(name, sources, models, out_dir, expected):
     if result.returncode != 0:
         raise RunError(f"{name}: iverilog failed\n{result.stdout}{result.stderr}")
 
-    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", image] + list(plusargs), capture_output=True, text=True)
     with open(log_path, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -69,21 +73,26 @@ def main(argv=None):
               os.path.join(args.cells, "sky130_fd_sc_hd.v")]
     os.makedirs(args.out, exist_ok=True)
 
-    # Run the reset test and the bench on the RTL and on the gates
+    # Run the reset test, the bench on the stand-in and the bench on the model,
+    # on the RTL and on the gates
     runs = []
     for design, source in (("rtl", args.rtl), ("gate", args.netlist)):
-        runs.append((f"reset_{design}", RESET_TEST + [source], ("unknown_outputs", "reset_failures")))
-        runs.append((f"bench_{design}", BENCH + [source], ("failures",)))
+        runs.append((f"reset_{design}", RESET_TEST + [source], ("unknown_outputs", "reset_failures"), ()))
+        runs.append((f"bench_{design}", BENCH + [source], ("failures",), ()))
+        runs.append((f"model_{design}", MODEL_BENCH + [source], ("failures",), "model"))
 
     unknown = 0
     failures = 0
     try:
-        for path in [args.rtl, args.netlist] + models:
+        for path in [args.rtl, args.netlist, MODEL_ARGS] + models + MODEL_BENCH:
             if not os.path.isfile(path):
                 raise RunError(f"missing {path}")
-        for name, sources, expected in runs:
+        with open(MODEL_ARGS) as handle:
+            model_args = handle.read().split()
+        for name, sources, expected, plusargs in runs:
             log(f"{name}: running")
-            figures = simulate(name, sources, models, args.out, expected)
+            figures = simulate(name, sources, models, args.out, expected,
+                               model_args if plusargs == "model" else ())
             unknown += figures.get("unknown_outputs", 0)
             failures += figures.get("reset_failures", 0) + figures.get("failures", 0)
     except (OSError, RunError) as error:

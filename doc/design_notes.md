@@ -154,6 +154,60 @@ now passes `-dont_use *lpflow*`.
 qualifier's transistor netlist is given to signoff under the `schematic` key,
 which resolves the kit cells it instances.
 
+## Clock loss
+
+After release the macro watches its own clock and treats a failing crystal as a
+clock loss. If the swing drops below the QUAL threshold while SCLK still runs,
+the drop is sampled on SCLK's falling edges by the same two flops that sample
+PD, so the clock gate's enable clears just after a falling edge and the last
+CLK_OUT pulse is whole. If SCLK stops, the missing-edge timer (xo_edge_timer)
+raises STOP 0.4 to 0.8 us after the last SCLK edge, depending on the corner.
+STOP forces CLK_OUT low through an and2b_4 behind the clock gate, so a stuck
+high phase is stretched to the time-out and never shortened. Either way the
+loss latches: READY falls, PD_A rises and the boost stays off until the next PD
+pulse of any length.
+
+| Run (`signoff sim`, 2026-12-25) | Figures |
+|---|---|
+| edge_timer, last edge to STOP | 0.40 us at ss_cold, 0.54 to 0.56 us at tt, 0.65 us at fs_hot, 0.72 us at ff_hot, 0.77 us at ss_hot |
+| edge_timer at the crossings ff, 1.98 V, -40 C and ss, 1.98 V, 85 C | 0.34 and 0.94 us |
+| loss at tt, crystal opened in a low SCLK phase | READY low 0.567 us after the opening, CLK_OUT ends low, PD_A 1.8 V, macro current 322.1 to 0.76 uA |
+| loss_high at tt, opened in a high phase | SCLK rests high for about 0.4 us and then falls by itself, the last CLK_OUT high phase is 395.8 ns, READY low after 0.959 us |
+| ipd at ff_hot | 0.0696 uA |
+| ripple at ss_cold, with dlclkp_1 and the and2b_4 | 0.748 ns |
+| osc at tt | released, release at 138.0 us, duty 47.84 to 48.16%, 322.3 uA |
+
+With the present slicer SCLK rests low within about 0.4 us of an opening, and a
+loss raises PD_A, which cuts the slicer and holds SCLK low, so CLK_OUT would end
+low through the clock gate even without STOP. The forcing gate covers a slicer
+that rests high longer than the time-out, which the timer bench's
+stop_forces_low row shows at every corner. The logic bench can't tell the gate
+from its absence, since the stand-in also cuts SCLK with PD_A.
+
+**Yosys found a logic loop.** The first cut cleared the enable from a stop
+request that itself used the enable. The request is now PD or not QUAL, and the
+enable only gates the loss flop's D input.
+
+**The first timer read running at power-up.** Its timing nodes were preset to
+VDD, which left STOP low with PD high and the stop logic undefined. A
+discharged node now means stopped, so STOP is high from power-up.
+
+**The timer leaked 53 nA at ff_hot in power-down.** One L = 0.15 reset PMOS was
+the only off device in its path. The reset pair is now L = 0.5, W = 2, which
+gives 0.12 to 0.17 nA.
+
+**The timer stuck at ss_cold with STOP high and 37 uA drawn.** The feedback NMOS
+overcame the reset pair. The feedback is now a switched copy of the sink,
+eight times its current, bounded near 0.7 uA.
+
+**The time-out read 0.75 us at tt and 0.96 us at ff_hot.** The timing MIM went
+from 5 x 5 to 4 x 4 um.
+
+**d_cosim lost its ports on alterparam and reset.** Icarus restarted with no
+inputs or outputs, so the two loss runs share benches/lib/loss_run.spice in two
+decks. Note also that `--at` cannot override a deck's own `.param`, because the
+deck's later line wins.
+
 ## Whole-macro bench
 
 **The osc bench released CLK_OUT with no amplifier.** The crystal was precharged to
