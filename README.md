@@ -109,7 +109,7 @@ the times and the range crossings.
 ## Use
 
 You need the tools of the image: ngspice, xschem, Magic, Netgen, KLayout, Yosys
-(with `read_slang`), Icarus Verilog, Verilator, Python 3 with pytest, the sky130A
+(with `read_slang`), Icarus Verilog, Verilator, the OpenROAD flow in `FLOW_HOME`, Python 3 with pytest, matplotlib and numpy, the sky130A
 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last
 line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that
 every failure stands in `signoff/pending`.
@@ -119,15 +119,18 @@ every failure stands in `signoff/pending`.
 | `make osc` | whole macro from power-down release at tt (the main job) |
 | `make rneg CORNER=ss TEMP=85` | negative resistance between XIN and XOUT at one corner |
 | `make psr CORNER=ff TEMP=85` | CLK_OUT period under 60 mV of 1 MHz supply ripple at one corner |
+| `make wake` | power-down release to CLK_OUT on the real-number model, block runs at the corner first (tt unless CORNER and TEMP say otherwise) |
+| `make hand CORNER=ss TEMP=85` | the hand analysis beside ngspice at one corner |
 | `make layout` | draws the core with Magic into `build/layout/xo_core.gds` |
 | `make lvs` | matches the extracted core against its schematic with Netgen |
 | `make pex` | writes the extracted core, parallel fingers merged, to `build/pex/xo_core.spice` |
-| `make model-test` | Icarus reset test, self-checking bench and Verilator lint of the qualifier |
+| `make model-test` | Icarus reset test, the self-checking logic benches on the stand-in and on the model, Verilator lint of the qualifier, and the model's own check in Icarus and as a Verilator build |
+| `make flow` | the stock OpenROAD flow on the qualifier, sky130hd, slow and fast corners with a 5% derate |
+| `make edge-timer CORNER=tt TEMP=27` | the missing-edge timer alone at one corner |
+| `make loss CORNER=tt TEMP=27` | whole macro released, then the crystal opened in a low and in a high SCLK phase (about 16 CPU minutes each) |
 | `make qual-tran CORNER=tt TEMP=27` | the gate-level qualifier alone as transistors, 68 us (about 20 CPU minutes) |
+| `make datasheet RUN=build/signoff/radiant-quartz` | the datasheet's tables and curves from a `signoff run` output folder |
 | `make test` | builds everything, runs the project's tests, then `signoff run` on `signoff/xo_core.toml` and `signoff/radiant-quartz.toml` |
-
-`make wake` and `make flow` are not built yet and stop with a message that
-points to `signoff/pending`.
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). `make
@@ -139,12 +142,14 @@ The range crossings outside these corners run by hand with
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: xo_bias, xo_amp, xo_boost, xo_caps, xo_slicer |
+| xschem/ | leaf schematics: xo_bias, xo_amp, xo_boost, xo_caps, xo_slicer, xo_edge_timer |
 | spice/ | hand-written levels above the leaves: xo_core, the core-to-pad wiring and the top, radiant_quartz |
 | layout/ | the Magic script that draws xo_core |
 | rtl/ | the qualifier, xo_qual, in SystemVerilog |
+| model/ | the real-number model of the crystal, slicer and timer, its wake bench and the block runs that give its figures |
+| flow/ | the OpenROAD flow script, configuration and constraints for the qualifier |
 | benches/ | ngspice testbenches, with board parts in benches/lib |
-| scripts/ | synthesis script, the qualifier's netlist writer, the finger merger for the extracted core and the layout picture |
-| tests/ | logic testbenches, the tests of the project's own scripts, and planted faults in tests/faults |
+| scripts/ | synthesis script, the qualifier's netlist writer, the finger merger, the hand analysis, the noise estimate, the datasheet generator and the layout picture |
+| tests/ | logic testbenches, the model check, the tests of the project's own scripts, and planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | the datasheet, design review table and design notes |

@@ -38,9 +38,15 @@ To stop the clock, take PD high. PD is sampled on the clock's falling edge, so
 the last CLK_OUT pulse is whole, and then the analog powers down. If CLK_OUT had
 not been released, the analog powers down at once.
 
-If the crystal stops after release, the macro does not detect it yet. READY
-stays high and CLK_OUT stops at whatever level the clock rests. A PD pulse
-powers the macro down and starts a new wake-up.
+If the crystal stops after release (cracked, or pulled off the board), the
+macro latches a clock loss. A swing that drops below the QUAL threshold while
+the clock still runs is sampled on the clock's falling edge, so the last
+CLK_OUT pulse is whole. A clock that stops altogether is caught by a
+missing-edge timer 0.4 to 0.8 us after its last edge, which forces CLK_OUT low,
+so a stuck high phase is stretched and never shortened. Either way READY falls,
+CLK_OUT stays low and the analog powers down with the boost off, until you
+pulse PD. A PD pulse of any length starts a new wake-up. When you see READY
+fall, switch the MCU to its own clock before you pulse PD.
 
 ## Choosing the crystal
 

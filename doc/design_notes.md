@@ -370,13 +370,20 @@ its own corner, through the corner's header and the configured netlist:
 | Block run | Figures for the model |
 |---|---|
 | `model/blocks/core_y.sp`, .ac at 16 MHz, each pin driven in turn, boost low and high | gm, C1, C2 and C3 from the admittance matrix |
-| `model/blocks/core_dc.sp`, XIN swept at the self-biased XOUT | the knee, from the describing function with the mean current held at the bias |
+| `model/blocks/core_dc.sp`, the core's current into XOUT along the Pierce swing (XIN at bias + u, XOUT at bias - (C1/C2) u) at ten biases | the knee, from the describing function with the bias set where the mean current into XOUT is zero |
+| the edge_timer bench's deck | the missing-edge time-outs with SCLK resting high and low |
 | the startup bench's deck | bias delay (settle_us) |
 | the slicer_match bench's deck, nominal | offset implied by the duty at 60 mV, delay, QUAL threshold, rise and drop times |
 | `benches/lib/board.spice` | the bench crystal's Rm, Lm, Cm and C0 |
 
-The model bench (`model/wake.py agreement`) compares the model's Rneg at A -> 0
-with the rneg bench's transistors. `make model-check` runs the model against its
+The timer model (`model/xo_edge_timer_model.sv`) raises STOP from power-up and
+one time-out after the last SCLK edge. The model bench (`model/wake.py
+agreement`) compares the model's Rneg at A -> 0 with the rneg bench's
+transistors. The logic bench also runs on the model (`tests/logic/model_bench.sv`,
+with a bench crystal of a tenth of the real Lm so that each wake-up takes about
+120 us): release at edge 1056 with BOOST off at 1024, power-down after two
+falling edges, a latched loss when the crystal opens, a restart on a PD pulse
+and a dead crystal. `make model-check` runs the model against its
 own equations (Rneg of 444 ohm for 3.2 mS and slow pins, growth rate, SCLK
 period and duty, QUAL timing, power-down) in Icarus and as a Verilator build.
 
@@ -400,9 +407,12 @@ of 4.6%, and 1179 against 1168 ohm with the boost (0.9%). Every corner meets the
 0.8 ms stretch row. Each wake run takes about 80 s of CPU, nearly all of it in
 the startup and slicer_match decks; the model itself runs in about 1.5 s.
 
-What the model leaves out: the knee comes from M1 at a fixed XOUT, so the fall
-of gm as XOUT swings low into M1's triode region is missing, and the settled
-amplitude after release reads high. The bias delay is the startup bench's
+What the model leaves out: the factor 1 / sqrt(1 + (A / knee)^2) matches the
+describing function to a few percent up to about 0.4 V of XIN swing and falls
+too slowly beyond it (0.24 against 0.19 at 0.5 V at tt), so the settled
+amplitude after release reads high. The first cut took the knee from XIN alone
+at a fixed XOUT; taking it along the Pierce swing moved it by less than 1% at
+tt (125.4 to 125.2 mV). The bias delay is the startup bench's
 2 mV settling time, which is later than the moment the amplifier first has
 gain, so the wake figure errs long. The QUAL rise time is taken at twice the
 threshold.
