@@ -59,52 +59,57 @@ the slicer are still schematics.
 
 ## Results
 
-All figures come from one clean-clone `.ci/run` of 2026-12-25, which ran
-`signoff run` on `signoff/xo_core.toml` (SIGNOFF PASS) and on
-`signoff/radiant-quartz.toml` (SIGNOFF OPEN, every failure on the pending list).
-The core (bias, amplifier and boost) is simulated from its extracted layout in
-every bench, and the kit cells of the clock gate, the buffers and the qualifier
-from their extracted layouts. The load capacitors and the slicer, with the kit
-cells inside it, are schematics with junction areas. signoff therefore labels
-the models configuration's rows "on the schematic". Worst is the worst corner or
-mismatch sample over tt, ss_hot, ss_cold, ff_hot and fs_hot.
+All figures come from one clean-clone `.ci/run` of 2026-12-25 at commit
+97b5927 on 8 cores, which took 24 min 30 s. It ran `signoff run` on
+`signoff/xo_core.toml` and on `signoff/radiant-quartz.toml`, and both ended
+SIGNOFF PASS. The core (bias, amplifier and boost) is simulated from its
+extracted layout in every bench, and the kit cells of the clock gate, the
+buffers and the qualifier from their extracted layouts. The load capacitors,
+the slicer and the missing-edge timer, with the kit cells inside them, are
+schematics with junction areas, so signoff labels the models configuration's
+rows "on the schematic". Worst is the worst corner or mismatch sample over tt,
+ss_hot, ss_cold, ff_hot and fs_hot. The datasheet (`doc/datasheet.md`) gives
+every row with its least and greatest figure, and the curves.
 
-| Row | Limit | Worst | Range | Where | Netlist |
+| Row | Limit | Worst | Range | Where | From |
 |---|---|---|---|---|---|
-| Negative resistance at 16 MHz | >= 300 ohm | 405.1 ohm | 405.1 to 637.6 ohm | ss_hot | extracted core |
-| Negative resistance of the drawn core alone (xo_core configuration) | >= 300 ohm | 405.1 ohm | 405.1 to 637.6 ohm | ss_hot | extracted core |
-| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 435.6 ohm | 435.6 to 631.8 ohm | ss_hot, sample 8 | extracted core |
-| Supply to bias current at 1 MHz | <= 10 uA/V | 8.58 uA/V | 7.43 to 8.58 uA/V | ss_cold | extracted core |
-| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.787 ns | 0.404 to 0.787 ns | ss_cold | extracted core |
-| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 47.68% | 47.68 to 49.60% | ff_hot | extracted core |
+| Negative resistance at 16 MHz | >= 300 ohm | 436.5 ohm | 436.5 to 599.4 ohm | ss_hot | extracted core |
+| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 440.3 ohm | 440.3 to 595.1 ohm | ss_hot, sample 6 | extracted core |
+| Supply to bias current at 1 MHz | <= 10 uA/V | 8.58 uA/V | 7.34 to 8.58 uA/V | ss_cold | extracted core |
+| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.78 ns | 0.453 to 0.78 ns | ss_cold | extracted core |
+| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 47.36% | 47.36 to 48.96% | ff_hot | extracted core |
 | Power-down current, logic included | <= 1 uA | 0.069 uA | | ff_hot only | extracted core and cells |
-| Running supply current | <= 600 uA | 321.5 uA | | tt only | extracted core |
-| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 at every corner, release 132.6 to 146.4 us | | extracted core |
-| Self-bias start-up | <= 100 us | 20.4 us | 15.4 to 20.4 us | | extracted core |
-| Ringing 1 us after a kick | <= 0.1 | 0.0043 | 4.1e-5 to 0.0043 | | extracted core |
-| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 38.0 mV | 24.3 to 38.0 mV | fs_hot, sample 9 | schematic slicer |
-| QUAL held at twice the threshold, 20 samples a corner (own row) | 1 | 1 | 1 in every sample | | schematic slicer |
-| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 0.85 us | 0.33 to 0.85 us | | schematic slicer |
-| SCLK duty at 0.5 V (own row) | 45 to 55% | 48.40% | 48.40 to 50.35% | fs_hot | schematic slicer |
-| SCLK duty at 50 mV (own row) | 45 to 55% | 48.07% | 48.07 to 51.92% | fs_hot | schematic slicer |
-| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 46.49% | 46.49 to 53.01% | fs_hot, sample 9 | schematic slicer |
-| Logic reset test and bench | 0 unknown, 0 failed | 0, 0 | | | Icarus, RTL and gate level |
+| Running supply current | <= 600 uA | 322.3 uA | | tt only | extracted core |
+| Wake-up from 1 uV to CLK_OUT | <= 1.5 ms (stretch 0.8 ms) | 0.658 ms | 0.615 to 0.658 ms | ss_hot | model |
+| Model Rneg against the transistors | <= 15% | 3.9% | | tt only | model |
+| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 at every corner, release 132.1 to 146.3 us | | extracted core |
+| Self-bias start-up | <= 100 us | 20.3 us | 15.7 to 20.3 us | | extracted core |
+| Ringing 1 us after a kick | <= 0.1 | 0.0082 | 4.0e-5 to 0.0082 | | extracted core |
+| Logic bench (stand-in and model) and reset test | 0 failed, 0 unknown | 0, 0 | | | Icarus, RTL and gate level |
+| Qualifier through the OpenROAD flow, slow and fast with 5% derate | slack >= 0, 0 violations | setup 4.08 ns, hold 0.153 ns, 0 | | | routed gates |
+| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 23.3 mV | 23.3 to 35.3 mV | ff_hot, sample 20 | schematic slicer |
+| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 0.86 us | 0.30 to 0.86 us | | schematic slicer |
+| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 46.86% | 46.86 to 52.73% | ff_hot, sample 12 | schematic slicer |
+| SCLK duty at 0.5 V and 50 mV (own rows) | 45 to 55% | 47.75% | 47.75 to 51.31% | fs_hot | schematic slicer |
+| Missing-edge timer time-out (own row) | 0.25 to 1 us | 0.40 us | 0.40 to 0.77 us | ss_cold | schematic timer |
+| Hand analysis over ngspice, Rneg without and with boost (own rows) | 0.8 to 1.25 | 1.113 | 0.961 to 1.113 | ff_hot | hand analysis |
 
 The drawn core has zero DRC errors in Magic and in the kit's KLayout deck, and
-Netgen matches it against its schematic, in the same run. The wake-up row and
-the model's agreement wait for the real-number model, and the three flow rows
-wait for the OpenROAD flow script. They stand in `signoff/pending` with every
-other part that is not built yet. The stretch row on period modulation is
-missed at three corners (0.553 ns at tt, 0.575 ns at ff_hot and 0.787 ns at
-ss_cold, against 0.5 ns). Two planted faults are caught in the same run: a
-filter bypass switch gated from the wrong net, in schematic and layout alike,
-fails gsup, and a cascode gate shifted by one finger in the layout fails LVS.
+Netgen matches it against its schematic, in the same run. The stretch row on
+period modulation is missed at four corners (0.78 ns at ss_cold is the worst),
+and the wake-up stretch row is met at every corner. Four planted faults are
+caught in the same run: a filter bypass switch gated from the wrong net fails
+gsup, the load mirror M2 drawn with half its units (schematic and layout alike)
+fails rneg and moves the model's gm, a cascode gate shifted by one finger in
+the layout fails LVS, and a release compared at the wrong count fails the logic
+bench. `signoff/pending` holds no row.
 
 In the osc bench the qualifier's registers run in Icarus through ngspice's
 d_cosim, because the whole macro with the gate-level qualifier took 47 CPU
-minutes at tt. The clock gate and the drivers of BOOST, PD_A and READY stay kit
-cells, and the ipd bench runs the logic as transistors. The design notes give
-the times and the range crossings.
+minutes at tt. The clock gate, the CLK_OUT driver and the drivers of BOOST,
+PD_A and READY stay kit cells, and the ipd bench runs the logic as transistors.
+The design notes give the times, the range crossings, the hand analysis and the
+model's block figures.
 
 ## Use
 

@@ -387,25 +387,28 @@ and a dead crystal. `make model-check` runs the model against its
 own equations (Rneg of 444 ohm for 3.2 mS and slow pins, growth rate, SCLK
 period and duty, QUAL timing, power-down) in Icarus and as a Verilator build.
 
-Figures from `signoff sim signoff/radiant-quartz.toml wake --corner C` and
-`... model --corner tt` on 2026-12-25, extracted core, schematic slicer and
+Figures from the wake and model benches of the clean-clone `.ci/run` of
+2026-12-25 at commit 97b5927, extracted core, schematic slicer, timer and
 capacitors:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| gm running / with boost (mS) | 3.70 / 13.95 | 3.27 / 12.17 | 4.21 / 15.76 | 3.36 / 12.66 | 3.31 / 12.30 |
-| knee running / with boost (mV) | 125 / 130 | 141 / 147 | 109 / 113 | 140 / 145 | 140 / 146 |
-| bias delay (us) | 16.2 | 19.9 | 19.7 | 15.4 | 20.4 |
-| slicer offset (mV) | 1.41 | 0.90 | -2.12 | 2.70 | 3.03 |
-| QUAL threshold (mV) | 28.6 | 32.7 | 28.3 | 26.9 | 32.7 |
-| model Rneg running / with boost (ohm) | 608 / 1179 | 415 / 1117 | 559 / 1217 | 602 / 1158 | 470 / 1159 |
-| growth time constant with boost (us) | 53.3 | 56.5 | 51.6 | 54.4 | 54.3 |
-| wake_ms | 0.629 | 0.673 | 0.615 | 0.636 | 0.651 |
+| gm running / with boost (mS) | 3.70 / 13.94 | 3.27 / 12.17 | 4.20 / 15.74 | 3.36 / 12.66 | 3.31 / 12.30 |
+| knee running / with boost (mV) | 125 / 134 | 140 / 152 | 109 / 117 | 139 / 148 | 140 / 151 |
+| C1, C2 (pF) | 18.8, 17.5 | 21.2, 19.3 | 21.2, 19.3 | 16.9, 15.8 | 20.0, 19.3 |
+| bias delay (us) | 16.2 | 19.9 | 19.7 | 15.7 | 20.3 |
+| slicer offset (mV) | 2.13 | 1.67 | -1.51 | 3.27 | 3.62 |
+| QUAL threshold (mV) | 28.1 | 32.4 | 28.3 | 26.4 | 32.5 |
+| timer time-out, high / low (us) | 0.55 / 0.55 | 0.76 / 0.77 | 0.40 / 0.40 | 0.72 / 0.72 | 0.64 / 0.64 |
+| model Rneg running / with boost (ohm) | 576 / 1191 | 446 / 1144 | 561 / 1216 | 603 / 1157 | 469 / 1158 |
+| growth time constant with boost (us) | 52.8 | 55.0 | 51.6 | 54.4 | 54.3 |
+| wake_ms | 0.623 | 0.658 | 0.615 | 0.636 | 0.651 |
 
-At tt the model's Rneg is 608.2 ohm against the transistors' 637.6 ohm, an error
-of 4.6%, and 1179 against 1168 ohm with the boost (0.9%). Every corner meets the
-0.8 ms stretch row. Each wake run takes about 80 s of CPU, nearly all of it in
-the startup and slicer_match decks; the model itself runs in about 1.5 s.
+At tt the model's Rneg is 575.8 ohm against the transistors' 599.4 ohm, an error
+of 3.9%, and 1191 against 1174 ohm with the boost (1.5%). Every corner meets the
+0.8 ms stretch row. Each wake run takes about 3 minutes of CPU, two of them in
+the core_dc deck, whose operating points each need gmin stepping. The model
+itself runs in about 1.5 s.
 
 What the model leaves out: the factor 1 / sqrt(1 + (A / knee)^2) matches the
 describing function to a few percent up to about 0.4 V of XIN swing and falls
@@ -510,11 +513,18 @@ kit cells extracted (`signoff sim`, user time, 2026-12-25):
 | osc, 170 us | ff_hot | 16 min 5 s |
 | qual_tran, 68 us, qualifier as transistors | ff_hot | 13 min 0 s |
 | `signoff run signoff/xo_core.toml`, whole | | 29 s |
+| wake (block runs and the model) | ss_hot | about 3 min |
+| model | tt | 86 s |
+| hand | ss_hot | 9 s |
+| edge_timer | tt | 15 s |
+| flow (OpenROAD, two threads) | | 80 s |
+| loss, loss_high (by hand) | tt | about 16 min each |
 
 qual_tran is too long for CI and runs by hand with
 `make qual-tran CORNER=... TEMP=...`. Before the extracted kit cells it took
 21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`.
 
-A whole `.ci/run` in a clean clone on 8 cores (2026-12-25, the last run of the
-session) took 18 min 0 s of wall time and 127 min of CPU, against an aim of 30
-minutes.
+A whole `.ci/run` in a clean clone on 8 cores (2026-12-25, at commit 97b5927)
+took 24 min 30 s of wall time, against an aim of 30 minutes. The osc bench,
+now with the clock loss and the damped slicer, took up to about 22 CPU minutes
+a corner with the other benches sharing the cores.
