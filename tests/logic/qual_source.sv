@@ -17,7 +17,7 @@ module qual_source #(
     input  logic dip,
     output logic SCLK,
     output logic QUAL,
-    output logic STOP
+    output wire  STOP
 );
 
     // The bench may change these between runs
@@ -26,9 +26,7 @@ module qual_source #(
 
     realtime powered_at = 0;
     realtime lost_at = -1s;
-    realtime edge_at = 0;
     logic    powered;
-    logic    rose = 1'b0;
 
     assign powered = (PD_A === 1'b0);
 
@@ -61,33 +59,12 @@ module qual_source #(
         end
     end
 
-    // Model the missing-edge timer
-    // Both timing nodes start discharged, so STOP is high from power-up and while
-    // PD_A is high. It clears on the first rising edge after power-up, once both
-    // nodes have been charged, and rises stop_delay after the last edge.
-    initial STOP = 1'b1;
+    // Take the missing-edge timer from the model, at the bench's time-out
+    xo_edge_timer_model timer (.PD_A, .SCLK, .STOP);
 
-    always @(SCLK or powered) begin
-        if (!powered) begin
-            STOP = 1'b1;
-            rose = 1'b0;
-        end else begin
-            if (SCLK === 1'b1)
-                rose = 1'b1;
-            if (rose)
-                STOP = 1'b0;
-            edge_at = $realtime;
-        end
-    end
-
-    // Check the time-out on a grid offset from SCLK and QUAL
-    initial begin
-        #0.6ns;
-        forever begin
-            #1ns;
-            if (powered && rose && $realtime - edge_at >= stop_delay)
-                STOP = 1'b1;
-        end
+    always @(stop_delay or timer.ready) begin
+        timer.timeout_high = stop_delay;
+        timer.timeout_low = stop_delay;
     end
 
 endmodule

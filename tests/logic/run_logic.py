@@ -10,7 +10,9 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 RESET_TEST = [os.path.join(HERE, "qual_reset_test.sv")]
 ROOT = os.path.dirname(os.path.dirname(HERE))
-BENCH = [os.path.join(HERE, "qual_bench.sv"), os.path.join(HERE, "qual_source.sv")]
+BENCH = [os.path.join(HERE, "qual_bench.sv"), os.path.join(HERE, "qual_source.sv"),
+         os.path.join(ROOT, "model", "xo_edge_timer_model.sv")]
+BENCH_ARGS = ["+stop_high=500", "+stop_low=500"]
 MODEL_BENCH = [os.path.join(HERE, "model_bench.sv"), os.path.join(ROOT, "model", "xo_model.sv"),
                os.path.join(ROOT, "model", "xo_edge_timer_model.sv")]
 MODEL_ARGS = os.path.join(ROOT, "tests", "cases", "logic_model.args")
@@ -78,7 +80,7 @@ def main(argv=None):
     runs = []
     for design, source in (("rtl", args.rtl), ("gate", args.netlist)):
         runs.append((f"reset_{design}", RESET_TEST + [source], ("unknown_outputs", "reset_failures"), ()))
-        runs.append((f"bench_{design}", BENCH + [source], ("failures",), ()))
+        runs.append((f"bench_{design}", BENCH + [source], ("failures",), "bench"))
         runs.append((f"model_{design}", MODEL_BENCH + [source], ("failures",), "model"))
 
     unknown = 0
@@ -92,7 +94,7 @@ def main(argv=None):
         for name, sources, expected, plusargs in runs:
             log(f"{name}: running")
             figures = simulate(name, sources, models, args.out, expected,
-                               model_args if plusargs == "model" else ())
+                               {"model": model_args, "bench": BENCH_ARGS}.get(plusargs, ()))
             unknown += figures.get("unknown_outputs", 0)
             failures += figures.get("reset_failures", 0) + figures.get("failures", 0)
     except (OSError, RunError) as error:
