@@ -208,8 +208,9 @@ netlists. The numbering follows the plan's review table.
      - The wake bench's block runs give them: the slicer_match deck now also
        prints the slicer's delay and QUAL's rise time beside its offset and
        drop time.
-     - wake bench at every corner (wake_ms 0.615 to 0.673 ms in
-       ``signoff sim`` runs of 2026-12-25) and the model check.
+     - wake bench at every corner (wake_ms 0.615 to 0.658 ms in the
+       clean-clone ``.ci/run`` of 2026-12-25 at commit 97b5927, on the model)
+       and the model check.
 
 Review of the first cut
 -----------------------

@@ -134,13 +134,13 @@ def run_model(env, args, names):
     for path in sources:
         if not os.path.isfile(path):
             raise BlockError(f"missing {path}")
-    log("model: compiling")
+    log("compiling the model")
     result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
                              "-s", "wake_bench", "-o", image] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BlockError(f"iverilog failed\n{result.stdout}{result.stderr}")
-    log("model: running")
+    log("running the model")
     result = subprocess.run(["vvp", "-n", image] + args, cwd=work, capture_output=True, text=True)
     with open(os.path.join(work, "wake.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

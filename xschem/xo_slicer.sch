@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 420 -600 0 1 {name=l12 lab=VSS}
 T {3.2 pF to VSS holds the trip point off\nVDD and supplies the edge current} 640 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CRAIL model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l13 lab=RAIL}
-T {2.5 k and 10 pF damp the rail, which rang near\n20 MHz at tt and 14.5 MHz at ss_hot and took\n30 ohm of Rneg there. CRAIL stays on the rail\nto supply the edge current, or the duty moves} 780 -680 0 0 0.2 0.2 {}
+T {2.5 k and 10 pF damp the rail's resonance near\n20 MHz at tt and 14.5 MHz at ss_hot, which would\ncost 30 ohm of Rneg. CRAIL stays on the rail itself\nto supply the edge current, or the duty moves} 780 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -600 0 0 {name=RDAMP
 W=0.35
 L=2.7

@@ -167,7 +167,7 @@ high phase is stretched to the time-out and never shortened. Either way the
 loss latches: READY falls, PD_A rises and the boost stays off until the next PD
 pulse of any length.
 
-| Run (`signoff sim`, 2026-12-25) | Figures |
+| Run (`signoff sim`, 2026-12-25, extracted core, schematic slicer and timer, before the slicer's rail was damped) | Figures |
 |---|---|
 | edge_timer, last edge to STOP | 0.40 us at ss_cold, 0.54 to 0.56 us at tt, 0.65 us at fs_hot, 0.72 us at ff_hot, 0.77 us at ss_hot |
 | edge_timer at the crossings ff, 1.98 V, -40 C and ss, 1.98 V, 85 C | 0.34 and 0.94 us |
@@ -176,6 +176,11 @@ pulse of any length.
 | ipd at ff_hot | 0.0696 uA |
 | ripple at ss_cold, with dlclkp_1 and the and2b_4 | 0.748 ns |
 | osc at tt | released, release at 138.0 us, duty 47.84 to 48.16%, 322.3 uA |
+
+In the clean-clone `.ci/run` of 2026-12-25 at commit 97b5927, after the damping,
+the timer's time-out read 0.40 to 0.77 us, ipd 0.069 uA, period_mod at ss_cold
+0.78 ns, and osc released at every corner (132.1 to 146.3 us) with a duty of
+47.36 to 48.96% and 322.3 uA at tt.
 
 With the present slicer SCLK rests low within about 0.4 us of an opening, and a
 loss raises PD_A, which cuts the slicer and holds SCLK low, so CLK_OUT would end
@@ -430,6 +435,31 @@ with it, and the model grew on the running gm alone. The bench now raises PD at
 a non-blocking assignment in an initial block as a blocking one, so the delayed
 edge held the slicer's loop past PD_A. The slicer's delay now sits in its own
 always block, and PD_A gates SCLK directly, as the transistors' cut does.
+
+**A two-pin DC sweep of the core took 9 min 48 s of CPU at tt.** The first
+describing function swept XIN and XOUT over a 81 x 81 grid, and ngspice needed
+gmin stepping at every one of its 13,122 points. The block run now holds ten
+fixtures at biases from 0.28 V below to 0.08 V above the self-biased point and
+sweeps the swing along the Pierce line once (91 points), which took about
+2 minutes at ss_hot in the clean-clone run. An earlier try of the grid also
+failed outright, because ngspice does not expand `$&name` inside a `dc` line.
+
+**The slicer's delay measure failed in 4 of 20 mismatch samples.** It looked for
+the 40th rise of XIN through its bias, which some samples never reached within
+the run, and signoff voided those samples. It now takes the first rise after
+2.25 us, and all 20 samples at fs_hot ran.
+
+**Open: one mismatch sample of osc was not released.** A scratch
+`signoff sim ... osc --corner tt --samples 2` run of 2026-12-25 (before the
+slicer's rail was damped) gave released = 0 in sample 2, with CLK_OUT at
+1.818 V before READY. The nominal run released normally. The whole_circuit
+rows take no mismatch samples, no waveform was kept, and the cause was not
+found.
+
+**The ripple figure depends on ngspice's settings.** The same ripple deck run
+without signoff's `.spiceinit` gave 0.451 ns at tt against 0.553 ns under
+signoff (before the slicer's rail was damped). The row is judged under
+signoff's settings only.
 
 ## Qualifier through the OpenROAD flow
 
