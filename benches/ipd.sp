@@ -5,6 +5,7 @@ ipd: whole macro held in power-down
 * Include the gates rather than list xo_qual in the configuration, since a listed
 * cell hides the extracted layouts of the kit cells under it.
 .include $ROOT/build/qual/xo_qual.spice
+.include $ROOT/spice/xo_analog.spice
 .include $ROOT/spice/radiant_quartz.spice
 .include $ROOT/benches/lib/board.spice
 

@@ -32,7 +32,7 @@ logic-lint: $(QUAL_RTL)
 	@verilator --lint-only -Wall --top-module xo_qual tests/logic/xo_qual_lint.vlt $< \
 	  -v $(QUAL_CELLS)/verilog/sky130_fd_sc_hd__blackbox.v >&2
 
-model-test: logic-lint model-check $(QUAL_DIR)/xo_qual.spice
+model-test: logic-lint model-check view-check $(QUAL_DIR)/xo_qual.spice
 	@PDK_ROOT=$(PDK_ROOT) python3 tests/logic/run_logic.py --strict --rtl $(QUAL_RTL) \
 	  --netlist $(QUAL_DIR)/xo_qual.v --out $(QUAL_DIR)/sim --cells $(QUAL_CELLS)/verilog
 	@python3 -m pytest -q tests/test_qual_spice.py

@@ -183,8 +183,13 @@ def wake(env):
                     "qual_threshold_mv": slicer["qual_threshold_mv"],
                     "qual_rise_us": slicer["qual_rise_us"], "qual_drop_us": slicer["qual_drop_us"],
                     "stop_high_us": timer["stop_high_us"], "stop_low_us": timer["stop_low_us"]})
+    figure_args = plusargs(run, boosted, arm, settle, slicer, timer)
+
+    # Keep the figures with the run, as the source of the macro view's parameters
+    with open(os.path.join(env["SIGNOFF_DIR"], "wake.args"), "w") as handle:
+        handle.write("\n".join(figure_args) + "\n")
     envelope = os.path.join(env["SIGNOFF_DIR"], "wake_envelope.csv")
-    args = plusargs(run, boosted, arm, settle, slicer, timer) + [f"+envelope={envelope}"]
+    args = figure_args + [f"+envelope={envelope}"]
     figures.update(run_model(env, args, ["model_rneg_ohm", "model_rneg_boost_ohm",
                                          "model_growth_us", "wake_ms"]))
     print_figures(figures)

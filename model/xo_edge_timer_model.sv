@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module xo_edge_timer_model (
+module xo_edge_timer_model #(
+    parameter bit  PRESET = 1'b0,
+    parameter real STOP_HIGH = 0.0,
+    parameter real STOP_LOW = 0.0
+) (
     input  logic PD_A,
     input  logic SCLK,
     output logic STOP
@@ -19,12 +23,17 @@ module xo_edge_timer_model (
     assign powered = (PD_A === 1'b0);
 
     initial begin
+        bit found_high, found_low;
+        timeout_high = STOP_HIGH;
+        timeout_low = STOP_LOW;
         if ($test$plusargs("figures_only")) begin
             timeout_high = 1e3;
             timeout_low = 1e3;
-        end else if (!$value$plusargs("stop_high=%g", timeout_high)
-                     || !$value$plusargs("stop_low=%g", timeout_low)) begin
-            $fatal(1, "xo_edge_timer_model: missing +stop_high or +stop_low");
+        end else begin
+            found_high = $value$plusargs("stop_high=%g", timeout_high);
+            found_low = $value$plusargs("stop_low=%g", timeout_low);
+            if (!PRESET && !(found_high && found_low))
+                $fatal(1, "xo_edge_timer_model: missing +stop_high or +stop_low");
         end
         ready = 1'b1;
     end

@@ -2,7 +2,31 @@
 
 `timescale 1ns / 1ps
 
-module xo_model (
+module xo_model #(
+    parameter bit  PRESET = 1'b0,
+    parameter real GM_RUN = 0.0,
+    parameter real GM_WAKE = 0.0,
+    parameter real KNEE_RUN = 0.0,
+    parameter real KNEE_WAKE = 0.0,
+    parameter real C1_RUN = 0.0,
+    parameter real C2_RUN = 0.0,
+    parameter real C3_RUN = 0.0,
+    parameter real C1_WAKE = 0.0,
+    parameter real C2_WAKE = 0.0,
+    parameter real C3_WAKE = 0.0,
+    parameter real RM = 0.0,
+    parameter real LM = 0.0,
+    parameter real CM = 0.0,
+    parameter real C0 = 0.0,
+    parameter real TIME_STEP = 0.0,
+    parameter real BIAS_DELAY = 0.0,
+    parameter real START_AMP = 0.0,
+    parameter real OFFSET = 0.0,
+    parameter real SLICER_DELAY = 0.0,
+    parameter real QUAL_THRESHOLD = 0.0,
+    parameter real QUAL_RISE = 0.0,
+    parameter real QUAL_DROP = 0.0
+) (
     input  logic PD_A,
     input  logic BOOST,
     input  logic alive,
@@ -38,32 +62,36 @@ module xo_model (
     assign powered = (PD_A === 1'b0);
 
     // Read one figure, or stop the run
-    function automatic real figure(string name);
+    // A plusarg overrides the preset, so a view with presets can still be run at
+    // another corner's figures.
+    function automatic real figure(string name, real preset);
         real value;
-        if (!$value$plusargs({name, "=%g"}, value)) begin
+        if ($value$plusargs({name, "=%g"}, value))
+            return value;
+        if (!PRESET) begin
             $display("xo_model: no +%s", name);
             $fatal(1, "xo_model: missing figure");
         end
-        return value;
+        return preset;
     endfunction
 
     initial begin
         ready = 1'b0;
-        gm_run = figure("gm_run");
-        gm_wake = figure("gm_wake");
-        knee_run = figure("knee_run");
-        knee_wake = figure("knee_wake");
-        c1_run = figure("c1_run");
-        c2_run = figure("c2_run");
-        c3_run = figure("c3_run");
-        c1_wake = figure("c1_wake");
-        c2_wake = figure("c2_wake");
-        c3_wake = figure("c3_wake");
-        rm = figure("rm");
-        lm = figure("lm");
-        cm = figure("cm");
-        c0 = figure("c0");
-        time_step = figure("time_step");
+        gm_run = figure("gm_run", GM_RUN);
+        gm_wake = figure("gm_wake", GM_WAKE);
+        knee_run = figure("knee_run", KNEE_RUN);
+        knee_wake = figure("knee_wake", KNEE_WAKE);
+        c1_run = figure("c1_run", C1_RUN);
+        c2_run = figure("c2_run", C2_RUN);
+        c3_run = figure("c3_run", C3_RUN);
+        c1_wake = figure("c1_wake", C1_WAKE);
+        c2_wake = figure("c2_wake", C2_WAKE);
+        c3_wake = figure("c3_wake", C3_WAKE);
+        rm = figure("rm", RM);
+        lm = figure("lm", LM);
+        cm = figure("cm", CM);
+        c0 = figure("c0", C0);
+        time_step = figure("time_step", TIME_STEP);
 
         // Read the bias and slicer figures unless only Rneg is asked for
         if ($test$plusargs("figures_only")) begin
@@ -75,13 +103,13 @@ module xo_model (
             qual_rise = 0.0;
             qual_drop = 0.0;
         end else begin
-            bias_delay = figure("bias_delay");
-            start_amp = figure("start_amp");
-            offset = figure("offset");
-            slicer_delay = figure("slicer_delay");
-            qual_threshold = figure("qual_threshold");
-            qual_rise = figure("qual_rise");
-            qual_drop = figure("qual_drop");
+            bias_delay = figure("bias_delay", BIAS_DELAY);
+            start_amp = figure("start_amp", START_AMP);
+            offset = figure("offset", OFFSET);
+            slicer_delay = figure("slicer_delay", SLICER_DELAY);
+            qual_threshold = figure("qual_threshold", QUAL_THRESHOLD);
+            qual_rise = figure("qual_rise", QUAL_RISE);
+            qual_drop = figure("qual_drop", QUAL_DROP);
         end
         frequency = oscillation_frequency(c1_run, c2_run, c3_run);
         ready = 1'b1;

@@ -56,9 +56,10 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=VSS}
 T {Reset pair at L 0.5: off while PD_A is high,
 so it never fights the preset, and long
 enough to leak under a nanoamp at ff_hot} -100 -280 0 0 0.2 0.2 {}
-T {4 x 4 um MIM and the device loads, about
-55 fF, drained from VDD to the trip at
-90 nA: 0.4 to 0.8 us over the corners} 360 -280 0 0 0.2 0.2 {}
+T {3.5 x 3.5 um MIM, the device loads and about
+10 fF of drawn wiring, about 55 fF, drained
+from VDD to the trip at 90 nA: 0.4 to 0.9 us
+over the corners} 360 -280 0 0 0.2 0.2 {}
 T {Preset to VSS
 with PD_A high} 560 -260 0 0 0.2 0.2 {}
 T {Past the trip HB switches in an eight-fold
@@ -173,7 +174,7 @@ C {devices/lab_pin.sym} 1020 -180 0 1 {name=l29 lab=FH}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l30 lab=NB}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -150 0 0 {name=CTH model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -150 0 0 {name=CTH model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -180 0 0 {name=l33 lab=TH}
 C {devices/lab_pin.sym} 1200 -120 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MRL1
@@ -284,7 +285,7 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=l55 lab=FL}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l56 lab=NB}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CTL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CTL model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l59 lab=TL}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l60 lab=VSS}
 C {sky130_stdcells/inv_1.sym} 0 350 0 0 {name=xsinv VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
