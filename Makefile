@@ -7,13 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CONFIG := signoff/radiant-quartz.toml
 CORE_CONFIG := signoff/xo_core.toml
+MACRO_CONFIG := signoff/radiant-quartz-macro.toml
 CORNER ?= tt
 TEMP ?= 27
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists build check-corner test qual-tran loss osc rneg psr gsup stab startup ipd edge-timer hand wake layout lvs pex flow
+.PHONY: all netlists build check-corner test duty-clk qual-tran loss osc rneg psr gsup stab startup ipd edge-timer hand wake layout lvs pex flow
 
 all: build
 
@@ -50,14 +51,25 @@ corner = case "$(CORNER):$(TEMP)" in \
 check-corner:
 	@$(corner) > /dev/null
 
-osc rneg gsup stab startup ipd hand: check-corner build
+rneg gsup stab startup ipd hand: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) $@ --corner $$name
+
+# The whole macro prints nothing until its run ends
+osc: check-corner build
+	@name=$$($(corner)) && \
+	  echo "osc at $$name: 170 us of the whole macro, about 17 CPU minutes on one idle core;" && \
+	  echo "its log grows in build/signoff/radiant-quartz.sim.osc/spec/osc/$$name/run.log" && \
+	  signoff sim $(CONFIG) osc --corner $$name
 
 psr: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) ripple --corner $$name
 
 edge-timer: check-corner build
 	@name=$$($(corner)) && signoff sim $(CONFIG) edge_timer --corner $$name
+
+# CLK_OUT duty against XIN swing through the slicer, the clock gate and the driver
+duty-clk: check-corner build
+	@name=$$($(corner)) && signoff sim benches/long.toml duty_clk --corner $$name
 
 # Gate-level qualifier alone, 68 us, too long for CI
 qual-tran: check-corner build
@@ -76,5 +88,11 @@ test: build
 	@cat signoff/pending
 	@echo "== signoff run, drawn core"
 	signoff run $(CORE_CONFIG)
+	@for leaf in xo_caps xo_edge_timer xo_slicer; do \
+	  echo "== signoff run, drawn $$leaf"; \
+	  signoff run signoff/$$leaf.toml || exit 1; \
+	done
+	@echo "== signoff run, drawn macro"
+	signoff run $(MACRO_CONFIG)
 	@echo "== signoff run, whole macro"
 	signoff run $(CONFIG)

@@ -1,6 +1,6 @@
 gsup: supply to core bias current at 1 MHz, boost low
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/board.spice
 
 * supply with 1 V of AC, shared by the reference, buffers and slicer
@@ -10,7 +10,7 @@ xref vdd iref bench_iref
 * core with pin loads and C0, bias current read in vsense
 vsense vssa 0 0
 xcore vdd 0 vssa iref pd_a boost xin xout vbp xo_core
-xwires xin xout 0 xo_pin_wires
+xwires xin xout vbp vdd 0 xo_analog_wires
 xcaps xin xout 0 xo_caps
 xslicer vdd 0 xin vbp pd_a sclk qual xo_slicer
 csclk sclk 0 5f

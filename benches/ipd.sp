@@ -1,6 +1,6 @@
 ipd: whole macro held in power-down
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 
 * Include the gates rather than list xo_qual in the configuration, since a listed
 * cell hides the extracted layouts of the kit cells under it.

@@ -1,6 +1,6 @@
 loss_high: whole macro released, then the crystal opened in an SCLK high phase
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice
 .include $ROOT/benches/lib/board.spice
 

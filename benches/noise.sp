@@ -1,6 +1,6 @@
 noise: amplifier and slicer noise at the operating point, an estimate from .noise
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/board.spice
 
 * Pin loads as netlisted, for runs where they are not listed cells
@@ -17,7 +17,7 @@ vsupply vdd 0 {vdd}
 xref vdd iref bench_iref
 vsense vssa 0 0
 xcore vdd 0 vssa iref pd_a boost xin xout vbp xo_core
-xwires xin xout 0 xo_pin_wires
+xwires xin xout vbp vdd 0 xo_analog_wires
 xcaps xin xout 0 xo_caps
 xslicer vdd 0 xin_slicer vbp pd_a sclk qual xo_slicer
 vnoise xin_slicer xin dc 0 ac 1

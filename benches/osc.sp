@@ -1,6 +1,6 @@
 osc: whole macro from power-down release, crystal precharged near the QUAL threshold
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice
 .include $ROOT/benches/lib/board.spice
 

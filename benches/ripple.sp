@@ -1,6 +1,6 @@
 ripple: CLK_OUT period under 60 mV supply ripple, crystal precharged
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/board.spice
 .param xtal_vpre=2000
 
@@ -16,7 +16,7 @@ xref vdd iref bench_iref
 
 * core, caps, slicer and crystal
 xcore vdd 0 0 iref pd_a boost xin xout vbp xo_core
-xwires xin xout 0 xo_pin_wires
+xwires xin xout vbp vdd 0 xo_analog_wires
 xcaps xin xout 0 xo_caps
 xslicer vdd 0 xin vbp pd_a sclk qual xo_slicer
 xpins xin xout 0 xtal_pins

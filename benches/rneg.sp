@@ -1,6 +1,6 @@
 rneg: negative resistance between XIN and XOUT at 16 MHz, boost low and high
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/board.spice
 
 * Pin loads as netlisted, for runs where they are not listed cells
@@ -12,7 +12,7 @@ rneg: negative resistance between XIN and XOUT at 16 MHz, boost low and high
 xref vdd iref bench_iref
 vsense vssa vss 0
 xcore vdd vss vssa iref pd_a boost xin xout vbp xo_core
-xwires xin xout vss xo_pin_wires
+xwires xin xout vbp vdd vss xo_analog_wires
 xcaps xin xout vss xo_caps
 xslicer vdd vss xin vbp pd_a sclk qual xo_slicer
 csclk sclk vss 5f

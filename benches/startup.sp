@@ -1,6 +1,6 @@
 startup: core and slicer bias from power-down release, motional arm removed
 .include $ROOT/spice/xo_core.spice
-.include $ROOT/spice/xo_wires.spice
+.include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/board.spice
 .param t_release=2u t_stop=152u
 
@@ -11,7 +11,7 @@ xref vdd iref bench_iref
 * core, pin loads, C0 and the slicer
 vsense vssa 0 0
 xcore vdd 0 vssa iref pd_a boost xin xout vbp xo_core
-xwires xin xout 0 xo_pin_wires
+xwires xin xout vbp vdd 0 xo_analog_wires
 xcaps xin xout 0 xo_caps
 xslicer vdd 0 xin vbp pd_a sclk qual xo_slicer
 csclk sclk 0 5f

@@ -212,6 +212,76 @@ netlists. The numbering follows the plan's review table.
        clean-clone ``.ci/run`` of 2026-12-25 at commit 97b5927, on the model)
        and the model check.
 
+Plan beyond the specification
+-----------------------------
+
+These cases came from a reading of the plan's next part (the drawn macro, the
+EXT and DRIVE modes, amplitude regulation) against the built netlists and the
+design notes. Cases 18 to 21 and 23 belong to the modes and the amplitude loop,
+which are not built yet, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - EXT with a 1 MHz clock at ss_cold: each phase lasts 0.5 us and the
+       missing-edge timer fires after 0.40 us, so a clock loss latches after
+       release; at 32 MHz a 1.65 ns edge skew is a 5.3% duty error.
+     - serious
+     - EXT accepts 8 to 32 MHz, and the slicer's skew must shrink.
+     - Not built yet: EXT rows for duty at 8 and 32 MHz under mismatch and the
+       release, at every corner.
+   * - 19
+     - DRIVE 3 with two boost copies draws about 820 uA at tt, gsup reaches
+       about 21 uA/V through VBP, and with C0 = 7 pF at ff_hot the boost sits
+       above the Pierce optimum (Rneg about 321 ohm, wake about 2.3 ms).
+     - serious
+     - Added transconductance on its own gate line, and the boost set per
+       DRIVE below the optimum for its crystal.
+     - Not built yet: rows per DRIVE setting at every corner with that
+       setting's crystal.
+   * - 20
+     - A 40 ns PD pulse after release with EXT written high reloads the mode
+       under a running clock, and a DRIVE change from 01 to 10 at PD's fall
+       can be read as 00.
+     - serious
+     - Mode latches open only while PD is high and CLK_OUT is not released,
+       with a setup and hold time to PD's fall.
+     - Not built yet: logic bench cases for a short PD pulse and a DRIVE
+       change at PD's fall.
+   * - 21
+     - An amplitude loop acting on VBP moves the slicer's rail, QUAL's offset,
+       recharge and blanking, and the timer about fivefold.
+     - serious
+     - The loop acts on the load's own gate line from its own diode; the
+       reference comes from the IREF side.
+     - Not built yet: gsup at the settled loop point, ripple with the loop
+       filter precharged, QUAL and timer rows with the loop settled.
+   * - 22
+     - VBP guarded by VSS lines: each fF from VBP to ground costs about
+       0.06 uA/V of gsup, and wire estimates lumped to ground would hide it.
+     - serious
+     - VBP runs between VDD guard lines over a VDD plate on metal1 in the
+       analog part, XIN and XOUT cross the supply ring only under VSS metal,
+       and the benches take the drawn wiring between the leaves with every
+       coupling on its own net.
+     - gsup on the leaves with the drawn wiring at every corner (row gsup),
+       and gsup and ripple on the whole extracted analog part at ss_cold and
+       ss_hot (design notes, drawn macro).
+   * - 23
+     - A TCXO's clipped-sine output, rated for 10 kohm and 10 pF, cannot drive
+       the crystal pin's 18 pF at 16 MHz.
+     - serious
+     - In EXT the XIN load MIM is switched out, leaving at most 10 pF.
+     - Not built yet: EXT rows with a 10 kohm source and XIN's input
+       capacitance.
+
 Review of the first cut
 -----------------------
 

@@ -3,6 +3,9 @@
 set out build/layout
 set qual_gds [file normalize build/flow/results/sky130hd/xo_qual/base/6_final.gds]
 file mkdir $out
+
+# Start from empty cells, since addpath would load an earlier run's
+file delete -force $out/radiant_quartz.mag
 drc off
 snap internal
 addpath $out
@@ -39,12 +42,12 @@ gds read $qual_gds
 load radiant_quartz
 
 # Place the analog part and the qualifier inside the supply rings
-set width 352.0
+set width 390.0
 set height 382.0
 set ax 14.0
 set ay 11.0
 getcell xo_analog child 0 0 parent [u $ax] [u $ay]
-set qx [expr {$ax + 268.0}]
+set qx [expr {$ax + 300.0}]
 set qy [expr {$ay + 20.0}]
 getcell xo_qual child 0 0 parent [u $qx] [u $qy]
 
@@ -86,10 +89,10 @@ via4 [expr {$width - 2.0}] $yvss
 vias via3 [expr {$width - 3.5}] [expr {$yvss - 1.5}] [expr {$width - 0.5}] [expr {$yvss + 1.5}]
 
 # Join the analog part's digital ports to the qualifier's pins
-foreach {net x y} {BOOST 262.0 48.9 PD_A 263.2 55.7 STOP 264.4 57.06 SCLK 265.6 58.42} {
+foreach {net x y} {BOOST 294.0 48.9 PD_A 295.2 55.7 STOP 296.4 57.06 SCLK 297.6 58.42} {
     rect m3 [expr {$ax + $x - 0.25}] [expr {$ay + $y - 0.15}] [expr {$qx + 0.8}] [expr {$ay + $y + 0.15}]
 }
-rect m3 [expr {$qx + 54.18}] [expr {$qy + 19.23}] [expr {$ax + 326.25}] [expr {$qy + 19.53}]
+rect m3 [expr {$qx + 54.18}] [expr {$qy + 19.23}] [expr {$ax + 364.25}] [expr {$qy + 19.53}]
 
 # Run PD and CLK_OUT down to the bottom edge and READY out to the right edge on metal2,
 # under both rings

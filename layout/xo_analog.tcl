@@ -2,6 +2,9 @@
 
 set out build/layout
 file mkdir $out
+
+# Start from empty cells, since addpath would load an earlier run's
+file delete -force $out/xo_analog.mag $out/xo_analog_wiring.mag
 drc off
 snap internal
 addpath $out
@@ -14,6 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
 proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
 proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
 proc pin {name layer x1 y1 x2 y2} {
@@ -36,14 +40,11 @@ proc vias {kind x1 y1 x2 y2} {
 proc hline {x1 x2 y} { rect m2 [expr {min($x1,$x2) - 0.25}] [expr {$y - 0.25}] [expr {max($x1,$x2) + 0.25}] [expr {$y + 0.25}] }
 proc vline {x y1 y2} { rect m3 [expr {$x - 0.25}] [expr {min($y1,$y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1,$y2) + 0.25}] }
 
-load xo_analog
-
-# Place the leaves. The core and the capacitors are mirrored so that XOUT and XIN
-# leave the core on the left of its ports, under their own plates.
-getcell xo_core h child 0 0 parent [u 197.5] [u 0]
-getcell xo_caps h child 0 0 parent [u 135.84] [u 200.0]
-getcell xo_slicer child 0 0 parent [u 146.0] [u 200.0]
-getcell xo_edge_timer v child 0 0 parent [u 205.0] [u 175.0]
+# Draw the wiring between the leaves in its own cell, so that its capacitance can be
+# extracted alone for the benches. The leaves are placed below, the core and the
+# capacitors mirrored so that XOUT and XIN leave the core on the left of its ports,
+# under their own plates.
+load xo_analog_wiring
 
 # Core ports at its top edge, y = 176, after the mirror
 set core_top 176.0
@@ -60,15 +61,15 @@ set row(VSSA) 184.2
 set row(VSS) 185.4
 
 # Columns of the digital nets beside the timer, ordered by their qualifier pin heights
-set column(BOOST) 262.0
-set column(PD_A) 263.2
-set column(STOP) 264.4
-set column(SCLK) 265.6
-set column(QUAL) 326.0
+set column(BOOST) 294.0
+set column(PD_A) 295.2
+set column(STOP) 296.4
+set column(SCLK) 297.6
+set column(QUAL) 364.0
 set column(IREF) 201.5
 set column(VSSA) 203.5
 
-# Qualifier pin heights, with the routed block placed at (268, 20) by the macro
+# Qualifier pin heights, with the routed block placed at (300, 20) by the macro
 array set qual_pin {BOOST 48.9 PD_A 55.7 STOP 57.06 SCLK 58.42 QUAL 39.38}
 
 # Run XIN and XOUT to the pad edge, XIN lower so that it passes under XOUT's stub only
@@ -78,8 +79,6 @@ rect m2 -3.0 181.0 [expr {$port(XOUT) + 0.25}] 184.0
 rect m3 [expr {$port(XIN) - 0.25}] 175.5 [expr {$port(XIN) + 0.25}] 186.0
 via2 $port(XIN) 178.25
 rect m2 -3.0 177.0 [expr {$port(XIN) + 0.25}] 179.5
-pin XIN m2 -3.0 177.0 -2.0 179.5
-pin XOUT m2 -3.0 181.0 -2.0 184.0
 
 # Join XOUT's plate with a wide metal4 riser from its row
 rect m3 30.0 181.0 40.0 184.0
@@ -136,6 +135,13 @@ via2 138.6 197.0
 via2 140.4 192.0
 via2 140.4 197.0
 
+# Lay VDD on metal1 under VBP's whole run, tied to the guards, so that VBP's area
+# capacitance goes to VDD and not to the substrate
+rect m1 [expr {$xvdd - 0.25}] [expr {$row(VDD_LOW) - 0.25}] 253.65 [expr {$row(VDD_HIGH) + 0.25}]
+rect m1 138.35 $row(VDD_HIGH) 140.65 342.0
+for {set x 106.0} {$x < 253.0} {set x [expr {$x + 10.0}]} { via1 $x $row(VDD_LOW) }
+for {set y 190.0} {$y < 340.0} {set y [expr {$y + 10.0}]} { via1 138.6 $y; via1 140.4 $y }
+
 # Join the left guard to the slicer's VDD strap
 rect m3 137.9 358.0 146.5 360.0
 via2 138.6 358.75
@@ -166,16 +172,16 @@ rect m3 0 200.0 0.5 210.0
 rect m3 135.5 200.0 146.5 202.0
 
 # Run the slicer's outputs down the right side to the digital columns
-foreach {net y x} {PD_A 211.72 307.5 SCLK 212.62 308.7 QUAL 213.52 326.0} {
-    hline 306.0 $x $y
+foreach {net y x} {PD_A 211.72 361.5 SCLK 212.62 362.7 QUAL 213.52 364.0} {
+    hline 360.0 $x $y
     via2 $x $y
 }
-vline 307.5 211.72 191.2
-via2 307.5 191.2
-hline 307.5 $column(PD_A) 191.2
-vline 308.7 212.62 190.0
-via2 308.7 190.0
-hline 308.7 $column(SCLK) 190.0
+vline 361.5 211.72 191.2
+via2 361.5 191.2
+hline 361.5 $column(PD_A) 191.2
+vline 362.7 212.62 190.0
+via2 362.7 190.0
+hline 362.7 $column(SCLK) 190.0
 vline $column(QUAL) 213.52 $qual_pin(QUAL)
 
 # Run the timer's pins out past its edge to the columns
@@ -200,7 +206,37 @@ foreach net {IREF VSSA} {
     via2 $column($net) $row($net)
 }
 
+# Name the wiring's nets
+proc name {net layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net c $layer
+}
+name XIN m2 -2.5 178.25
+name XOUT m2 -2.5 182.5
+name VBP m2 139.5 250.0
+name VDD m2 200.0 180.6
+name VSS m3 -1.5 100.0
+name VSS m2 200.0 185.4
+name VSS m3 140.0 201.0
+name VSSA m3 203.5 50.0
+name IREF m3 201.5 50.0
+foreach net {BOOST PD_A STOP SCLK QUAL} { name $net m3 $column($net) 100.0 }
+set root [pwd]
+cd $out
+save xo_analog_wiring
+cd $root
+
+# Place the leaves and the wiring
+load xo_analog
+getcell xo_core h child 0 0 parent [u 197.5] [u 0]
+getcell xo_caps h child 0 0 parent [u 135.84] [u 200.0]
+getcell xo_slicer child 0 0 parent [u 146.0] [u 200.0]
+getcell xo_edge_timer v child 0 0 parent [u 205.0] [u 175.0]
+getcell xo_analog_wiring child 0 0 parent 0 0
+
 # Label the ports
+pin XIN m2 -3.0 177.0 -2.0 179.5
+pin XOUT m2 -3.0 181.0 -2.0 184.0
 foreach net {BOOST PD_A STOP SCLK QUAL} {
     set x $column($net)
     set y $qual_pin($net)

@@ -22,7 +22,7 @@ array set size {
     MN2   {sky130_fd_pr__nfet_01v8_lvt 8 0.75 1}
     MPP   {sky130_fd_pr__pfet_01v8_lvt 8 0.75 1}
     MNP   {sky130_fd_pr__nfet_01v8_lvt 8 0.75 1}
-    MP3   {sky130_fd_pr__pfet_01v8_lvt 5 0.5 1}
+    MP3   {sky130_fd_pr__pfet_01v8_lvt 2 0.5 1}
     MN3   {sky130_fd_pr__nfet_01v8_lvt 2 0.5 1}
     MP4   {sky130_fd_pr__pfet_01v8_lvt 2 0.5 1}
     MN4   {sky130_fd_pr__nfet_01v8_lvt 2 0.5 1}
@@ -31,7 +31,7 @@ array set size {
     MLSP  {sky130_fd_pr__pfet_01v8 8 0.5 1}
     MLSN  {sky130_fd_pr__nfet_01v8 2 1 1}
     MPX   {sky130_fd_pr__pfet_01v8_lvt 2 0.5 1}
-    MPY   {sky130_fd_pr__pfet_01v8_lvt 4 0.5 1}
+    MPY   {sky130_fd_pr__pfet_01v8_lvt 3 0.5 1}
     MSA   {sky130_fd_pr__nfet_01v8_lvt 8 0.5 2}
     MSB   {sky130_fd_pr__nfet_01v8_lvt 8 0.5 2}
     MTA   {sky130_fd_pr__nfet_01v8 4 1 1}
@@ -46,11 +46,12 @@ array set size {
     MDLYR {sky130_fd_pr__nfet_01v8 0.42 0.15 1}
 }
 array set mim {CC 39 CC2 39 CRAIL 40 CDAMP 70 CCHG 5 CDLY 10}
-array set res {RB 53 RB2 53 ROFF 11.5 RDAMP 2.7}
+array set res {RB 53 RB2 53 ROFF 8.6 RDAMP 2.7}
 
-# RB, RB2 and ROFF are 23, 23 and 5 equal segments
-set segment 2.305
-array set segments {RB 23 RB2 23 ROFF 5}
+# Resistor legs: count and length
+# Every leg adds about 590 ohm of heads, so the legs are long: five of 2.31 um made ROFF
+# 18% high and lifted the QUAL threshold past 40 mV
+array set segments {RB {5 10.6} RB2 {5 10.6} ROFF {1 8.6}}
 
 # Paint in microns
 proc u {v} { return [expr {int(round($v * 200.0))}] }
@@ -95,7 +96,8 @@ proc stdcell {name x y} {
 }
 
 # Order bus levels and tracks
-set order {VDD RSW RAIL VSS REF REFQ IN INQ O1 O2 O3 O4 OQ PQB PQ TA TB LX LA LBN NSINK CHG DLY HOLD PD_A VBP SCLK QUAL}
+# LX and LA swing in opposite directions, so quiet nets are kept between their buses
+set order {VDD RSW RAIL VSS REF REFQ IN INQ O1 O2 O3 O4 OQ PQB PQ TA TB LX LBN NSINK CHG DLY LA HOLD PD_A VBP SCLK QUAL}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -135,16 +137,17 @@ proc row_width {pieces} {
 }
 proc row_height {pieces} {
     lassign [row_nets $pieces] sd gates wmax
-    return [expr {2.0 + [llength $sd]*0.9 + $wmax + 0.75 + ([llength $gates]-1)*0.9 + 0.5}]
+    global pitch
+    return [expr {2.0 + [llength $sd]*$pitch + $wmax + 0.75 + ([llength $gates]-1)*$pitch + 0.5}]
 }
 
 # Place one row of pieces and record its buses
-proc row {block x0 ybase pieces} {
-    global buses rowtaps
+proc row {block x0 ybase pieces {tag ""}} {
+    global buses rowtaps pitch gatex
     lappend rowtaps($block) [expr {$ybase + 0.5}]
     set ybase [expr {$ybase + 1.0}]
     lassign [row_nets $pieces] sd gates wmax
-    set ydiff [expr {$ybase + 1.0 + [llength $sd]*0.9}]
+    set ydiff [expr {$ybase + 1.0 + [llength $sd]*$pitch}]
     set ygate [expr {$ydiff + $wmax + 0.75}]
     set x $x0
     foreach piece $pieces {
@@ -158,7 +161,7 @@ proc row {block x0 ybase pieces} {
             set net [lindex $cols $j]
             if {$net eq "-"} continue
             set xc [expr {$cx + ($j - $nf/2.0)*$dx}]
-            set yb [expr {$ybase + 0.6 + [lsearch $sd $net]*0.9}]
+            set yb [expr {$ybase + 0.6 + [lsearch $sd $net]*$pitch}]
             rect m1 [expr {$xc-0.115}] $yb [expr {$xc+0.115}] [expr {$ydiff+0.2}]
             via1 $xc $yb
             lappend buses($net,$block,$yb) $xc
@@ -166,10 +169,11 @@ proc row {block x0 ybase pieces} {
         for {set k 0} {$k < $nf} {incr k} {
             set xf [expr {$cx + ($k - ($nf-1)/2.0)*$dx}]
             set net [lindex $gnets $k]
-            set yg [expr {$ygate + [lsearch $gates $net]*0.9}]
+            set yg [expr {$ygate + [lsearch $gates $net]*$pitch}]
             rect m1 [expr {$xf-0.115}] [expr {$ydiff+$w+$g}] [expr {$xf+0.115}] $yg
             via1 $xf $yg
             lappend buses($net,$block,$yg) $xf
+            lappend gatex($net,$tag) $xf
         }
         set x [expr {$cx + $half + 1.0}]
     }
@@ -216,9 +220,8 @@ proc cap {name x y xto {dir 1}} {
 
 load xo_slicer
 
-# Floorplan: coupling caps and resistors on the left, devices in the middle under
-# the rail's caps, track channel and side caps on the right
-set width 160.0
+# Floorplan: coupling caps and resistors on the left, devices in the middle, then the
+# track channel, and the rail's and timers' caps on the right, clear of every bus
 set height 160.0
 set xright 119.0
 set xring2 120.0
@@ -228,8 +231,8 @@ set ltrack(INQ) 43.5
 set ltrack(REF) 44.7
 set ltrack(REFQ) 45.9
 set leftnets {IN INQ REF REFQ}
-set ntrack(LX) 118.0
-set ntrack(LA) 118.8
+set ntrack(LX) 117.2
+set ntrack(LA) 119.6
 set nearnets {LX LA}
 set wellnet(X) VDD
 set wellnet(N) VSS
@@ -262,14 +265,14 @@ set nrow1 [list [matched MN VSS] \
 set nrow2 [list \
     [fet MNSD {NSINK VSS} {NSINK}] \
     [fet MNSS {VSS REF} {NSINK}] \
-    [fet MDIS {CHG VSS} {PQ}] \
     [fet MRPD {RAIL VSS} {PD_A}] \
     [fet MDLYR {DLY VSS} {PD_A}] \
     [fet MLSN {VSS LBN} {LBN}] \
     [fet MTA {VSS TA} {LBN}] \
     [fet MSA {LX TA LX} {O3 O3}] \
     [fet MSB {LA TB LA} {O4 O4}] \
-    [fet MTB {TB VSS} {LBN}]]
+    [fet MTB {TB VSS} {LBN}] \
+    [fet MDIS {VSS CHG} {PQ}]]
 set prow [list [matched MP RAIL] \
     [fet MP2 {O2 RAIL} {O1}] \
     [fet MPP {RAIL PQB} {OQ}] \
@@ -283,10 +286,7 @@ set offsets [list $gen $w $l 8 {NSINK - - - VDD - - - REFQ} [lrepeat 8 VBP]]
 set vrow [list $offsets \
     [fet MSRC {VDD RSW VDD RSW VDD RSW VDD} [lrepeat 6 VBP]] \
     [fet MSW {RSW RAIL} {PD_A}] \
-    [fet MLSP {LBN VDD} {VBP}] \
-    [fet MCHG {CHG VDD} {VBP}] \
-    [fet MPU {VDD CHG} {HOLD}] \
-    [fet MDLYC {DLY VDD} {VBP}]]
+    [fet MLSP {LBN VDD} {VBP}]]
 
 # Rows end at the channel side, so that the buses to the channel stay short
 proc rowx {pieces} {
@@ -294,9 +294,19 @@ proc rowx {pieces} {
     return [expr {$xright + 1.0 - [row_width $pieces]}]
 }
 
+# Space bus levels
+set pitch 0.9
+
 # Place the level shift's PMOS in their own VDD well between the kit cells and its NMOS,
 # because LX and LA swing on 10 uA and can take only a few fF of wiring
-set xrow [list [fet MPX {LX VDD} {LX}] [fet MPY {VDD LA} {LX}]]
+# The timers' current sources and pull-up share this row, next to their own NMOS, caps and
+# kit cells, so that CHG and DLY stay short
+set xrow [list \
+    [fet MDLYC {DLY VDD} {VBP}] \
+    [fet MCHG {VDD CHG} {VBP}] \
+    [fet MPU {CHG VDD} {HOLD}] \
+    [fet MPX {LX VDD} {LX}] \
+    [fet MPY {VDD LA} {LX}]]
 set ybot(X) 15.5
 set y [expr {$ybot(X) + 1.6}]
 row X [rowx $xrow] $y $xrow
@@ -305,15 +315,19 @@ set ytop(X) [expr {$y + [row_height $xrow] + 1.4}]
 # Place the NMOS rows over the substrate, the inverters next to their PMOS
 set ybot(N) [expr {$ytop(X) + 3.0}]
 set y [expr {$ybot(N) + 1.6}]
-foreach r [list $nrow2 $nrow1] { row N [rowx $r] $y $r; set y [expr {$y + [row_height $r]}] }
+foreach r [list $nrow2 $nrow1] tag {sink inv} { row N [rowx $r] $y $r $tag; set y [expr {$y + [row_height $r]}] }
 set ytop(N) [expr {$y + 1.4}]
 
 # Place the PMOS rows: the first stages' well on RAIL, the rest on VDD
 set ybot(P) [expr {$ytop(N) + 3.0}]
 set y [expr {$ybot(P) + 1.6}]
-row P [rowx $prow] $y $prow
+row P [rowx $prow] $y $prow inv
 set ytop(P) [expr {$y + [row_height $prow] + 1.4}]
-set ybot(V) [expr {$ytop(P) + 6.2}]
+
+# Place the VDD row so that its VBP gate bus meets the port at y 142.75
+lassign [row_nets $vrow] sd gates wmax
+set ybot(V) [expr {142.75 - 3.6 - [llength $sd]*$pitch - $wmax - 0.75 - [lsearch $gates VBP]*$pitch}]
+if {$ybot(V) < $ytop(P) + 3.0} { error "VDD row overlaps the RAIL well" }
 set y [expr {$ybot(V) + 1.6}]
 row V [rowx $vrow] $y $vrow
 set ytop(V) [expr {$y + [row_height $vrow] + 1.4}]
@@ -401,9 +415,19 @@ rect m3 [expr {$xg-0.17}] 1.0 [expr {$xg+0.17}] $ys
 set ports {VDD VSS PD_A SCLK QUAL}
 set count [dict create]
 foreach key [array names buses] { dict incr count [lindex [split $key ,] 0] }
+# Join the inverter chains' nets inside the rows, on metal3 at the next stage's gate, because
+# the rail-domain stages run on microamps and every fF of wiring shifts the threshold and duty
+set localnets {O1 OQ O2 O3 O4 PQB PQ}
+foreach n {O1 OQ O2 O3 PQB} { set joinx($n) [lindex $gatex($n,inv) 0] }
+set joinx(O4) [expr {($joinx(O3) + $joinx(PQB)) / 2.0}]
+set joinx(PQ) [expr {$joinx(PQB) + 1.04}]
+foreach n $localnets { set span($n) {} }
+
+# Put VBP next to the rows, between them and the VDD track
 set tracknets {}
-foreach n $order {
-    if {$n in $leftnets || $n in $nearnets || $n eq "VBP"} continue
+foreach n [concat {VBP VDD CHG VSS DLY HOLD} $order] {
+    if {$n in $tracknets} continue
+    if {$n in $leftnets || $n in $nearnets || $n in $localnets} continue
     if {($n in $ports) || ([dict exists $count $n] && [dict get $count $n] > 1)} {
         lappend tracknets $n
     }
@@ -415,7 +439,14 @@ foreach n $tracknets {
     incr i
 }
 foreach n [concat $leftnets $nearnets] { set span($n) {} }
-puts "tracks [llength $tracknets], channel ends at x [expr {$xchannel + $i*1.2}]"
+set xchannelend [expr {$xchannel + $i*1.2}]
+puts "tracks [llength $tracknets], channel ends at x $xchannelend"
+
+# Size the cell from the cap column right of the channel
+set xrdamp [expr {$xchannelend + 1.6}]
+set xcaps [expr {$xchannelend + 3.5}]
+set xcdamp [expr {$xcaps + 36.0}]
+set width [expr {ceil($xcdamp + 38.0)}]
 
 # Draw buses and join them to the tracks
 foreach key [array names buses] {
@@ -423,6 +454,12 @@ foreach key [array names buses] {
     set xlist [lsort -real $buses($key)]
     set xa [expr {[lindex $xlist 0] - 0.25}]
     set xb [expr {[lindex $xlist end] + 0.25}]
+    if {$net in $localnets} {
+        set xa [expr {min($xa, $joinx($net) - 0.25)}]
+        set xb [expr {max($xb, $joinx($net) + 0.25)}]
+        via2 $joinx($net) $yb
+        lappend span($net) $yb
+    }
     if {[info exists track($net)]} {
         set xb [expr {$track($net) + 0.25}]
         via2 $track($net) $yb
@@ -438,7 +475,7 @@ foreach key [array names buses] {
         via2 $ltrack($net) $yb
         lappend span($net) $yb
     }
-    if {$net eq "VBP"} {
+    if {$net eq "VBP" && $block eq "V"} {
         set xa 0
         pin VBP m2 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]
         set yvbp $yb
@@ -446,7 +483,7 @@ foreach key [array names buses] {
 
     # Shield VBP's run to the edge with VDD on metal1, tied to the VDD ring, so that
     # its wiring couples to VDD rather than to ground
-    if {$net eq "VBP"} {
+    if {$net eq "VBP" && $block eq "V"} {
         rect m1 0.3 [expr {$yb - 0.5}] [expr {$xring1 + 0.5}] [expr {$yb + 0.5}]
     }
     if {$block eq "S" && $net in {SCLK QUAL PD_A}} {
@@ -454,7 +491,7 @@ foreach key [array names buses] {
         pin $net m2 [expr {$width - 1.0}] [expr {$yb - 0.25}] $width [expr {$yb + 0.25}]
         set ypin($net) $yb
     }
-    rect m2 $xa [expr {$yb - 0.25}] $xb [expr {$yb + 0.25}]
+    rect m2 $xa [expr {$yb - 0.16}] $xb [expr {$yb + 0.16}]
     if {$block ne "S" && $net eq $wellnet($block)} { via1 [expr {$xring2 - 0.3}] $yb }
 }
 
@@ -469,14 +506,14 @@ via3 $ltrack(INQ) [lindex $span(INQ) end]
 rect m3 [expr {$xcc - 20.43}] [expr {$ycc - 19.7}] [expr {$xcc + 20.43}] [expr {$ycc2 + 19.7}]
 pin XIN m3 0 40.0 1.5 50.0
 
-# Draw RB, RB2 and ROFF as one array of equal segments above CC2, each resistor a row
-# of legs joined end to end on metal1
-proc legs {name yc} {
-    global segment segments xcc
-    set n $segments($name)
-    device sky130_fd_pr__res_high_po_0p35 [list l $segment nx $n guard 0] $xcc $yc
+# Draw RB, RB2 and ROFF side by side above CC2, each a group of legs joined end to end
+# on metal1
+proc legs {name xc yc} {
+    global segments
+    lassign $segments($name) n segment
+    device sky130_fd_pr__res_high_po_0p35 [list l $segment nx $n guard 0] $xc $yc
     set xs {}
-    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$xcc + ($i - ($n-1)/2.0)*0.83}] }
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$xc + ($i - ($n-1)/2.0)*0.83}] }
     set reach [expr {$segment/2.0 + 1.75}]
     for {set i 0} {$i < $n-1} {incr i} {
         set ylink [expr {$i % 2 == 0 ? $yc - $reach : $yc + $reach}]
@@ -499,8 +536,8 @@ proc lead {net x y} {
     via3 $ltrack($net) $y
     lappend span($net) $y
 }
-foreach {name yc a b} {RB 92.0 IN REF RB2 101.0 INQ REFQ ROFF 110.0 REF REFQ} {
-    lassign [legs $name $yc] first last
+foreach {name xc yc a b} {RB 10.0 96.0 IN REF RB2 20.0 100.0 INQ REFQ ROFF 30.0 104.0 REF REFQ} {
+    lassign [legs $name $xc $yc] first last
     lead $a {*}$first
     lead $b {*}$last
 }
@@ -514,23 +551,25 @@ foreach n $nearnets {
     set ylist [lsort -real $span($n)]
     rect m3 [expr {$ntrack($n) - 0.25}] [expr {[lindex $ylist 0] - 0.25}] [expr {$ntrack($n) + 0.25}] [expr {[lindex $ylist end] + 0.25}]
 }
+foreach n $localnets {
+    set ylist [lsort -real $span($n)]
+    rect m3 [expr {$joinx($n) - 0.25}] [expr {[lindex $ylist 0] - 0.25}] [expr {$joinx($n) + 0.25}] [expr {[lindex $ylist end] + 0.25}]
+}
 
-# Draw CRAIL over the NMOS rows and CDAMP over the PMOS wells, bottom plates on VSS
-# CDAMP stops short of VBP's gate bus, which would otherwise take its plate as ground
-set xcrail 84.0
-set ycrail 35.2
+# Draw CDAMP at the top of the cap column and CRAIL below it, bottom plates on VSS
+set ycdamp 120.0
+set xcrail [expr {$xcaps + 21.0}]
+set ycrail 56.0
 set yexit [cap CRAIL $xcrail $ycrail $track(RAIL) -1]
 via3 $track(RAIL) $yexit
 lappend span(RAIL) $yexit
-rect m3 89.0 1.0 91.0 [expr {$ycrail - 19.0}]
-set xcdamp 84.6
-set ycdamp [expr {$ycrail + 56.6}]
-set xrdamp 154.5
-set yrdamp [expr {$ycdamp + 31.0}]
+set xstrip [expr {$xcrail + 5.0}]
+rect m3 $xstrip 1.0 [expr {$xstrip + 2.0}] [expr {$ycrail - 19.0}]
+rect m3 $xstrip [expr {$ycrail + 19.0}] [expr {$xstrip + 2.0}] [expr {$ycdamp - 34.0}]
 set yexit [cap CDAMP $xcdamp $ycdamp $xrdamp]
-rect m3 86.0 [expr {$ycrail + 19.0}] 88.0 [expr {$ycdamp - 34.0}]
 
-# Draw RDAMP right of the channel, between RAIL and CDAMP's top plate
+# Draw RDAMP between the channel and CDAMP, from RAIL to CDAMP's top plate
+set yrdamp $ycdamp
 device sky130_fd_pr__res_high_po_0p35 [list l $res(RDAMP) nx 1 guard 0] $xrdamp $yrdamp
 set reach [expr {$res(RDAMP)/2.0 + 1.0}]
 foreach side {1 -1} {
@@ -545,10 +584,11 @@ rect m4 $track(RAIL) [expr {$yh-0.25}] $xrdamp [expr {$yh+0.25}]
 via3 $track(RAIL) $yh
 lappend span(RAIL) $yh
 
-# Draw CDLY and CCHG right of the channel
-foreach {name x y} {CDLY 153.6 30.0 CCHG 155.0 18.0} {
+# Draw CCHG and CDLY under CRAIL
+# CDLY's top plate leaves downwards, below CCHG, so that the two stubs never cross
+foreach {name x y dir} [list CCHG [expr {$xcaps + 4.0}] 24.0 1 CDLY [expr {$xcaps + 16.0}] 22.0 -1] {
     set net [expr {$name eq "CDLY" ? "DLY" : "CHG"}]
-    set yexit [cap $name $x $y $track($net)]
+    set yexit [cap $name $x $y $track($net) $dir]
     via3 $track($net) $yexit
     lappend span($net) $yexit
     set xstrip [expr {$x - $mim($name)/2.0 - 0.9}]

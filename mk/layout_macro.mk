@@ -51,3 +51,16 @@ $(MACRO_DIR)/xo_qual_routed.spice: $(FLOW_DONE) scripts/qual_spice.py
 $(MACRO_DIR)/radiant_quartz.spice: spice/radiant_quartz.spice $(ANALOG_SOURCES) $(MACRO_DIR)/xo_qual_routed.spice
 	@mkdir -p $(@D)
 	@cat $^ > $@
+
+# Extract the drawn wiring between the leaves alone, for the benches
+build: $(BUILD)/pex/xo_analog_wires.spice
+
+$(BUILD)/pex/wiring/xo_analog_wiring.spice: $(LAYOUT_DIR)/xo_analog.gds scripts/extract_wiring.tcl
+	@mkdir -p $(@D)
+	@echo "extract the analog part's wiring"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_wiring.tcl > $(@D)/extract.log 2>&1 \
+	  || { cat $(@D)/extract.log; exit 1; }
+	@test -s $@ || { cat $(@D)/extract.log; echo "magic wrote no wiring netlist"; exit 1; }
+
+$(BUILD)/pex/xo_analog_wires.spice: $(BUILD)/pex/wiring/xo_analog_wiring.spice scripts/wires_spice.py
+	@python3 scripts/wires_spice.py $< -o $@

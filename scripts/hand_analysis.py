@@ -244,7 +244,7 @@ FIXTURE = """\
 xref vdd iref bench_iref
 vsense vssa vss 0
 xcore vdd vss vssa iref pd_a boost xin xout vbp xo_core
-xwires xin xout vss xo_pin_wires
+xwires xin xout vbp vdd vss xo_analog_wires
 xcaps xin xout vss xo_caps
 xslicer vdd vss xin vbp pd_a sclk qual xo_slicer
 csclk sclk vss 5f
@@ -297,7 +297,7 @@ def op_deck(header, netlist, nets_low, nets_high):
     fixtures = "\n".join(FIXTURE.format(name=name, drive=drive) for name, drive in DRIVES.items())
     lines = ["hand analysis: operating point and pin admittances",
              f".include {header}", f".include {netlist}",
-             f".include {ROOT}/benches/lib/board.spice", f".include {ROOT}/spice/xo_wires.spice",
+             f".include {ROOT}/benches/lib/board.spice", f".include {ROOT}/build/pex/xo_analog_wires.spice",
              "", fixtures, "vsupply vdd 0 {vdd}"]
     for level, boost in (("low", "0"), ("high", "vdd")):
         for drive, instance in INSTANCES[level].items():

@@ -207,10 +207,10 @@ C {devices/lab_pin.sym} 820 -180 0 1 {name=l40 lab=O2}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l41 lab=O1}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l43 lab=VSS}
-T {O3 and O4 drive the level shift in turn:\nO3 opens the mirror side before O4 frees\nthe output. Lvt at L 0.5 keeps drive at a\n0.55 V rail, where short lvt nfets are weak.\nMP3 is 2.5 times MN3: a unit pfet left O3\nrising late and cut CLK_OUT's high phase\nby about 1.5% at the low rail} 960 -440 0 0 0.2 0.2 {}
+T {O3 and O4 drive the level shift in turn:\nO3 opens the mirror side before O4 frees\nthe output. Lvt at L 0.5 keeps drive at a\n0.55 V rail, where short lvt nfets are weak.} 960 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MP3
 L=0.5
-W=5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 1220 -180 0 1 {name=l56 lab=O4}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l57 lab=O3}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l59 lab=VSS}
-T {Mirror level shift to VDD. Both output edges are set by\nthe 10 uA tails, not by a latch fighting the rail-level\ngates, so they match at either skew and any rail from\n0.55 to 1.2 V. MPY is twice MPX to cancel the\nmirror's settling} -100 -80 0 0 0.2 0.2 {}
+T {Mirror level shift to VDD. Both output edges are set by\nthe 10 uA tails, not by a latch fighting the rail-level\ngates, so they match at either skew and any rail from\n0.55 to 1.2 V. MPY is 1.5 times MPX to cancel the\nmirror's settling} -100 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 50 0 0 {name=MLSP
 L=0.5
 W=8
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 220 380 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l79 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 50 0 0 {name=MPY
 L=0.5
-W=4
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 260 600 0 1 {name=l96 lab=SCLKB}
 C {sky130_stdcells/clkbuf_4.sym} 500 600 0 0 {name=xdrive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 460 600 0 0 {name=l97 lab=SCLKB}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l98 lab=SCLK}
-T {INQ sits about 18 mV above the trip, from four VBP\ndiode units in series (MOFF1 to MOFF4) through ROFF.\nUnits of the diode's own size keep the ratio at every\nskew, and their area cuts the current mismatch, which\nset most of the threshold spread. MOFD1 to\nMOFD4 and the nmos mirror take the same current back\nout of REF} 1560 -520 0 0 0.2 0.2 {}
+T {INQ sits about 14 mV above the trip, from four VBP\ndiode units in series (MOFF1 to MOFF4) through ROFF.\nThe drawn wiring on OQ, PQB and PQ adds about 5 mV\nto the threshold, so ROFF is 8.6 um.\nUnits of the diode's own size keep the ratio at every\nskew, and their area cuts the current mismatch, which\nset most of the threshold spread. MOFD1 to\nMOFD4 and the nmos mirror take the same current back\nout of REF} 1560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -600 0 0 {name=CC2 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -630 0 0 {name=l99 lab=INQ}
 C {devices/lab_pin.sym} 1400 -570 0 0 {name=l100 lab=XIN}
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1600 -570 0 0 {name=l102 lab=REFQ}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 -600 0 0 {name=ROFF
 W=0.35
-L=11.5
+L=8.6
 model=res_high_po
 spiceprefix=X
 mult=1}

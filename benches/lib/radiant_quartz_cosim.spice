@@ -4,7 +4,7 @@
 
 * analog core, bias current returned straight to VSS
 xcore VDD VSS VSS IREF PD_A BOOST XIN XOUT VBP xo_core
-xwires XIN XOUT VSS xo_pin_wires
+xwires XIN XOUT VBP VDD VSS xo_analog_wires
 
 * load capacitors, slicer and missing-edge timer
 xcaps XIN XOUT VSS xo_caps
