@@ -229,7 +229,7 @@ foreach {cell nets} {
     sky130_fd_sc_hd__inv_1 {TL LB}
     sky130_fd_sc_hd__inv_1 {SCLK SCLKB}
     sky130_fd_sc_hd__nor2_1 {HB LB RUN}
-    sky130_fd_sc_hd__inv_1 {RUN STOP}
+    sky130_fd_sc_hd__inv_2 {RUN STOP}
 } {
     lappend cells $cell $nets $xstd $ystd
     set ystd [expr {$ystd + 3.72}]
@@ -243,6 +243,9 @@ foreach {cell nets xstd y} $cells {
     if {$cell eq "sky130_fd_sc_hd__inv_1"} {
         set contacts {0.485 1.195 0.885 2.0}
         set pins [list [lindex $nets 0] 0.485 1.195 [lindex $nets 1] 0.885 2.0]
+    } elseif {$cell eq "sky130_fd_sc_hd__inv_2"} {
+        set contacts {0.27 1.2 0.69 2.0}
+        set pins [list [lindex $nets 0] 0.27 1.2 [lindex $nets 1] 0.69 2.0]
     } else {
         set contacts {1.12 1.2 0.26 1.2 0.26 2.0}
         set pins [list [lindex $nets 0] 1.12 0.65 [lindex $nets 1] 0.26 1.2 [lindex $nets 2] 0.26 2.0]
