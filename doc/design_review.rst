@@ -344,3 +344,48 @@ landed first cut, at the new fs_hot corner and under mismatch.
      - Larger input stages and a replica-sized second stage bring the offset
        sigma to about 1.5 mV.
      - Own row duty_release with 20 mismatch samples at every corner.
+
+Review of the signed-off cut
+----------------------------
+
+These cases came from a reading of the signed-off macro, its benches and its
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6
+     - The missing-edge timer's schematic was written by a script, which the
+       field's practice rules out for schematics.
+     - minor
+     - The script is removed and ``xschem/xo_edge_timer.sch`` is kept by hand
+       with its size comments.
+     - Reading the repository: no script writes a schematic.
+   * - 7
+     - The nominal CLK_OUT duty read 47.4 to 49.0% over the corners and 46.9%
+       with mismatch at 60 mV, so mismatch had only 1.9% of the 45% limit left.
+     - minor
+     - The systematic part is the third rail-domain stage's late rise. Sized
+       on the schematic it centred CLK_OUT at 49.3 to 50.8%, but on the drawn
+       slicer those sizes made the idle slicer toggle at ff_hot, and the
+       slicer's wiring moved the duty by 2 to 3%. The drawn slicer's sizes now
+       give 48.05 to 51.16% from 76 to 480 mV at every corner (design notes,
+       drawn macro). The 49 to 51% aim stays in ``signoff/pending``.
+     - ``make duty-clk`` at every corner; the rows duty, duty_release,
+       sclk_duty_big and sclk_duty_small in the sign-off run.
+   * - 8
+     - Every rneg mismatch sample read 23 to 48 ohm below the nominal run at
+       tt and 4 to 23 ohm above it at ss_hot.
+     - minor
+     - None needed: the exactly matched nominal holds the slicer's first
+       stages at their trip points, which no real part does; any offset of
+       0.1 mV rails them and moves the slicer's load on XIN. The 300 ohm limit
+       holds either way.
+     - The offset sweep in the design notes (drawn macro); rows rneg and
+       rneg_mismatch.

@@ -117,10 +117,10 @@ rect m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] [expr {$ay - 0.5}]
 pin IREF m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] 1.0
 
 # Run XIN and XOUT out to the pad edge
-rect m2 0 [expr {$ay + 177.0}] $ax [expr {$ay + 179.5}]
-rect m2 0 [expr {$ay + 181.0}] $ax [expr {$ay + 184.0}]
-pin XIN m2 0 [expr {$ay + 177.0}] 1.0 [expr {$ay + 179.5}]
-pin XOUT m2 0 [expr {$ay + 181.0}] 1.0 [expr {$ay + 184.0}]
+rect m2 0 [expr {$ay + 181.5}] $ax [expr {$ay + 184.0}]
+rect m2 0 [expr {$ay + 177.0}] $ax [expr {$ay + 180.0}]
+pin XIN m2 0 [expr {$ay + 181.5}] 1.0 [expr {$ay + 184.0}]
+pin XOUT m2 0 [expr {$ay + 177.0}] 1.0 [expr {$ay + 180.0}]
 
 # Bring the supplies to the boundary
 pin VSS m3 100.0 0 120.0 4.0

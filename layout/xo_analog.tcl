@@ -72,28 +72,33 @@ set column(VSSA) 203.5
 # Qualifier pin heights, with the routed block placed at (300, 20) by the macro
 array set qual_pin {BOOST 48.9 PD_A 55.7 STOP 57.06 SCLK 58.42 QUAL 39.38}
 
-# Run XIN and XOUT to the pad edge, XIN lower so that it passes under XOUT's stub only
-rect m3 [expr {$port(XOUT) - 0.25}] 175.5 [expr {$port(XOUT) + 0.25}] 183.0
-via2 $port(XOUT) 182.5
-rect m2 -3.0 181.0 [expr {$port(XOUT) + 0.25}] 184.0
+# Run XIN and XOUT to the pad edge. XOUT runs next to the core's VDD strap, since
+# VDD coupled into XIN costs about six times the gsup that it does on XOUT.
+rect m3 -3.0 176.2 94.5 176.8
+rect m3 [expr {$port(XOUT) - 0.25}] 175.5 [expr {$port(XOUT) + 0.25}] 179.0
+via2 $port(XOUT) 178.5
+rect m2 -3.0 177.0 [expr {$port(XOUT) + 0.25}] 180.0
 rect m3 [expr {$port(XIN) - 0.25}] 175.5 [expr {$port(XIN) + 0.25}] 186.0
-via2 $port(XIN) 178.25
-rect m2 -3.0 177.0 [expr {$port(XIN) + 0.25}] 179.5
+via2 $port(XIN) 182.75
+rect m2 -3.0 181.5 [expr {$port(XIN) + 0.25}] 184.0
 
-# Join XOUT's plate with a wide metal4 riser from its row
-rect m3 30.0 181.0 40.0 184.0
-vias via2 30.0 181.0 40.0 184.0
-vias via3 30.0 181.0 40.0 184.0
-rect m4 30.0 181.0 40.0 206.0
+# Join XOUT's plate with a metal4 riser from its row, narrow where it crosses XIN
+rect m3 30.0 177.1 40.0 180.0
+vias via2 30.0 177.0 40.0 180.0
+vias via3 30.0 177.0 40.0 180.0
+rect m4 30.0 177.0 40.0 180.0
+rect m4 34.0 180.0 36.0 186.0
+rect m4 30.0 186.0 40.0 206.0
 
 # Join XIN's plate and the slicer input over one metal4 run below the plates
 rect m3 [expr {$port(XIN) - 0.25}] 186.0 100.0 197.0
 vias via3 96.15 192.0 100.0 197.0
-rect m4 96.15 192.0 145.0 197.0
+rect m4 96.15 192.0 137.5 197.0
+rect m4 137.5 194.0 143.5 195.5
 rect m4 96.15 192.0 100.0 206.0
-rect m4 141.5 192.0 145.0 250.0
-rect m3 141.5 240.0 147.5 250.0
-vias via3 141.5 240.0 145.0 250.0
+rect m4 143.5 192.0 145.5 250.0
+rect m3 143.5 240.0 147.5 250.0
+vias via3 143.5 240.0 145.5 250.0
 
 # Turn the core's other ports into their rows
 foreach net {PD_A BOOST IREF VBP VSSA} {
@@ -129,11 +134,9 @@ rect m2 [expr {$xvbp - 0.25}] $row(VBP) [expr {$xvbp + 0.25}] [expr {$yvbp + 0.2
 hline $xvbp 147.0 $yvbp
 rect m2 138.35 $row(VDD_HIGH) 138.85 359.0
 rect m2 140.15 $row(VDD_HIGH) 140.65 342.0
-rect m3 137.9 191.5 141.1 197.5
-via2 138.6 192.0
-via2 138.6 197.0
-via2 140.4 192.0
-via2 140.4 197.0
+rect m3 137.9 193.5 141.1 196.0
+via2 138.6 194.75
+via2 140.4 194.75
 
 # Lay VDD on metal1 under VBP's whole run, tied to the guards, so that VBP's area
 # capacitance goes to VDD and not to the substrate
@@ -211,8 +214,8 @@ proc name {net layer x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     label $net c $layer
 }
-name XIN m2 -2.5 178.25
-name XOUT m2 -2.5 182.5
+name XIN m2 -2.5 182.75
+name XOUT m2 -2.5 178.5
 name VBP m2 139.5 250.0
 name VDD m2 200.0 180.6
 name VSS m3 -1.5 100.0
@@ -235,8 +238,8 @@ getcell xo_edge_timer v child 0 0 parent [u 205.0] [u 175.0]
 getcell xo_analog_wiring child 0 0 parent 0 0
 
 # Label the ports
-pin XIN m2 -3.0 177.0 -2.0 179.5
-pin XOUT m2 -3.0 181.0 -2.0 184.0
+pin XIN m2 -3.0 181.5 -2.0 184.0
+pin XOUT m2 -3.0 177.0 -2.0 180.0
 foreach net {BOOST PD_A STOP SCLK QUAL} {
     set x $column($net)
     set y $qual_pin($net)

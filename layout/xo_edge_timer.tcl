@@ -229,7 +229,7 @@ foreach {cell nets} {
     sky130_fd_sc_hd__inv_1 {TL LB}
     sky130_fd_sc_hd__inv_1 {SCLK SCLKB}
     sky130_fd_sc_hd__nor2_1 {HB LB RUN}
-    sky130_fd_sc_hd__inv_2 {RUN STOP}
+    sky130_fd_sc_hd__inv_4 {RUN STOP}
 } {
     lappend cells $cell $nets $xstd $ystd
     set ystd [expr {$ystd + 3.72}]
@@ -243,9 +243,9 @@ foreach {cell nets xstd y} $cells {
     if {$cell eq "sky130_fd_sc_hd__inv_1"} {
         set contacts {0.485 1.195 0.885 2.0}
         set pins [list [lindex $nets 0] 0.485 1.195 [lindex $nets 1] 0.885 2.0]
-    } elseif {$cell eq "sky130_fd_sc_hd__inv_2"} {
-        set contacts {0.27 1.2 0.69 2.0}
-        set pins [list [lindex $nets 0] 0.27 1.2 [lindex $nets 1] 0.69 2.0]
+    } elseif {$cell eq "sky130_fd_sc_hd__inv_4"} {
+        set contacts {0.27 1.2 0.73 2.0}
+        set pins [list [lindex $nets 0] 0.27 1.2 [lindex $nets 1] 0.73 2.0]
     } else {
         set contacts {1.12 1.2 0.26 1.2 0.26 2.0}
         set pins [list [lindex $nets 0] 1.12 0.65 [lindex $nets 1] 0.26 1.2 [lindex $nets 2] 0.26 2.0]
@@ -259,7 +259,7 @@ foreach {cell nets xstd y} $cells {
     }
 
     # Extend the rails past the cell to their tracks
-    set xr [expr {$x + 1.38}]
+    set xr [expr {$x + ($cell eq "sky130_fd_sc_hd__inv_4" ? 2.3 : 1.38)}]
     foreach {net yr} [list VSS $y VDD [expr {$y + 2.72}]] {
         rect m1 $xr [expr {$yr - 0.24}] [expr {$xr + 0.6}] [expr {$yr + 0.24}]
         via1 [expr {$xr + 0.4}] $yr

@@ -602,6 +602,16 @@ foreach n $tracknets {
     set ylist [lsort -real $span($n)]
     rect m3 [expr {$track($n) - 0.25}] [expr {[lindex $ylist 0] - 0.25}] [expr {$track($n) + 0.25}] [expr {[lindex $ylist end] + 0.25}]
 }
+
+# Lay VDD on metal1 under VBP's track, tied to the VDD buses that reach their track,
+# so that the track's area capacitance goes to VDD and not to the substrate
+set vbp_ys [lsort -real $span(VBP)]
+set vbp_low [expr {[lindex $vbp_ys 0] - 0.5}]
+set vbp_high [expr {[lindex $vbp_ys end] + 0.5}]
+rect m1 [expr {$track(VBP) - 0.5}] $vbp_low [expr {$track(VDD) + 0.2}] $vbp_high
+foreach y $span(VDD) {
+    if {$y > $vbp_low + 0.3 && $y < $vbp_high - 0.3} { via1 $track(VDD) $y }
+}
 pin VDD m3 0 [expr {$height - 2.0}] $width $height
 pin VSS m3 0 0 $width 2.0
 

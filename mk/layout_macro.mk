@@ -64,3 +64,8 @@ $(BUILD)/pex/wiring/xo_analog_wiring.spice: $(LAYOUT_DIR)/xo_analog.gds scripts/
 
 $(BUILD)/pex/xo_analog_wires.spice: $(BUILD)/pex/wiring/xo_analog_wiring.spice scripts/wires_spice.py
 	@python3 scripts/wires_spice.py $< -o $@
+
+# Draw the macro's picture for the README and the datasheet
+.PHONY: layout-picture
+layout-picture: $(LAYOUT_DIR)/radiant_quartz.gds
+	@$(PYTHON_EXE) scripts/layout_png.py $< doc/radiant_quartz_layout.png --width 700

@@ -510,7 +510,7 @@ def generate(runs, out, config, pending_path, labels=None, root=ROOT):
     datasheet = out / "datasheet.md"
     if not datasheet.is_file():
         raise DatasheetError(f"missing {datasheet}")
-    layout = out / "xo_core_layout.png"
+    layout = out / "radiant_quartz_layout.png"
     if not layout.is_file():
         raise DatasheetError(f"missing {layout}")
     name = Path(config).stem

@@ -31,7 +31,7 @@ def copy_run(tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
     shutil.copy(ROOT / "doc" / "datasheet.md", doc / "datasheet.md")
-    shutil.copy(ROOT / "doc" / "xo_core_layout.png", doc / "xo_core_layout.png")
+    shutil.copy(ROOT / "doc" / "radiant_quartz_layout.png", doc / "radiant_quartz_layout.png")
     return run, doc
 
 

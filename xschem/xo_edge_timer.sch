@@ -301,8 +301,8 @@ C {sky130_stdcells/nor2_1.sym} 600 350 0 0 {name=xrun VGND=VSS VNB=VSS VPB=VDD V
 C {devices/lab_pin.sym} 540 330 0 0 {name=l67 lab=HB}
 C {devices/lab_pin.sym} 540 370 0 0 {name=l68 lab=LB}
 C {devices/lab_pin.sym} 660 350 0 1 {name=l69 lab=RUN}
-T {STOP from an inv_2: with a unit inverter's slower
+T {STOP from an inv_4: with a weaker driver's slower
 edge CLK_OUT fell just before STOP crossed mid-rail} 760 420 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 800 350 0 0 {name=xstop VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 800 350 0 0 {name=xstop VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 350 0 0 {name=l70 lab=RUN}
 C {devices/lab_pin.sym} 840 350 0 1 {name=l71 lab=STOP}

@@ -9,16 +9,21 @@ AC-coupled slicer squares the XIN sine, and a qualifier releases CLK_OUT
 without a glitch after 1024 clean edges. Every figure is untrimmed.
 
 ```
- VDD ----+---------------+---------------+-------------+
-         |               |               |             |
- IREF -> xo_bias --VBP--> xo_amp       xo_boost     xo_slicer --SCLK, QUAL--+
-         |  VBPC, VBN     M1, M2/M3, Rf  k copies    starved push-pull      |
- XIN  o--+---------------+---------------+-------------+                    |
- XOUT o------------------+---------------+             xo_caps (MIM)        |
-         PD_A, BOOST <------------------------------- xo_qual <-------------+
- PD   o-------------------------------------------------> |
- CLK_OUT o <------------------------------ clock gate ----+
- READY   o <----------------------------------------------+
+ radiant_quartz (drawn, 390 x 382 um) ------------------------------------------------+
+ | xo_analog (drawn)                                                                   |
+ |  VDD --+---------------+---------------+--------------+                             |
+ |        |               |               |              |                             |
+ |  IREF -> xo_bias --VBP--> xo_amp       xo_boost      xo_slicer --SCLK, QUAL--+      |
+ |        |  VBPC, VBN     M1, M2/M3, Rf  k copies     starved push-pull        |      |
+ |  XIN o-+---------------+---------------+--------------+          |           |      |
+ |  XOUT o----------------+---------------+   xo_caps (MIM)    xo_edge_timer --STOP--+ |
+ |        [ xo_core, drawn ]                  [drawn]  [drawn]     [drawn]       |   | |
+ |        PD_A, BOOST <---------------------------------------- xo_qual <-------+---+ |
+ |                                                              (routed by the flow)   |
+ |  PD o------------------------------------------------------------> |                |
+ |  CLK_OUT o <-------------------------------------- clock gate -----+                |
+ |  READY o <---------------------------------------------------------+                |
+ +-------------------------------------------------------------------------------------+
 ```
 
 ## Pins
@@ -45,17 +50,44 @@ so that the last CLK_OUT pulse is whole, and then the analog powers down.
 
 ## Layout
 
-The core (bias, amplifier and boost) is drawn by `layout/xo_core.tcl` from the
-kit's device generators and measures 197.5 x 176.0 um (34,760 um2). The PMOS
-mirror is one common-centroid array in its own n-well, the NMOS bias mirror a
-second one in a p-tap ring, and the VBN filter resistor lies under the filter's
-own MIM, whose bottom plate is VSS. Ports are on metal3 at the top edge, with
-VDD as a metal4 strap at the top and VSS as a metal3 strap at the bottom. Every
-bench simulates the extracted core (capacitance only), with the core-to-pad
-wiring kept as an estimate in `spice/xo_wires.spice`. The load capacitors and
-the slicer are still schematics.
+The whole macro is drawn and measures 390 x 382 um (0.149 mm2). Every analog
+leaf is drawn by its own Magic script from the kit's device generators: the core
+(`layout/xo_core.tcl`, 197.5 x 176.0 um), the load capacitors
+(`layout/xo_caps.tcl`, 135.84 x 136.4 um), the slicer (`layout/xo_slicer.tcl`,
+214.0 x 160.0 um) and the missing-edge timer (`layout/xo_edge_timer.tcl`,
+52.9 x 54.2 um). `layout/xo_analog.tcl` joins them with explicit straps into
+the analog part, and `layout/radiant_quartz.tcl` places that part and the
+qualifier as the OpenROAD flow routed it, inside a VSS ring on metal3 and a VDD
+ring on metal4, and writes the GDS and the LEF (`build/layout/radiant_quartz.lef`,
+pins and obstructions).
 
-![xo_core layout](doc/xo_core_layout.png)
+XIN and XOUT leave on the left (pad) edge on metal2, crossing the rings under
+VSS metal only. IREF, PD and CLK_OUT leave on the bottom edge and READY on the
+right edge, all on metal2. VDD is a metal4 pin at the top and VSS a metal3 pin
+at the bottom. VBP runs between VDD guard lines over a VDD plate. Every bench
+simulates the extracted leaves, the core's and the slicer's fingers merged, and
+takes the drawn wiring between the leaves from an extraction of the analog
+part's straps (`build/pex/xo_analog_wires.spice`).
+
+![radiant_quartz layout](doc/radiant_quartz_layout.png)
+
+## Behavioural view
+
+`model/radiant_quartz.sv` is a SystemVerilog module `radiant_quartz` with the
+macro's ports, for MCU simulations. It wraps the real-number model of the
+crystal, the amplifier and the slicer, the missing-edge timer's model and the
+qualifier's RTL. Its figures at tt come from the wake bench's block runs, through
+`model/radiant_quartz_tt.svh`, which `make view-params` writes from a wake run
+(`make wake` first). Put `model/` on the include path and compile the kit's
+cell models beside it, as `make view-check` does. The supplies, IREF and the
+crystal pins are not modelled, and the crystal is taken as present.
+
+Drive PD high at power-up and give it its first edge after time zero, as the
+MCU's reset does: a PD held high only by a declaration leaves the qualifier's
+flops unknown. A `+name=value` plusarg of the model's figures overrides the
+view's own. `make model-test` checks the view at its pins: READY within the
+model's wake time after PD falls, a 16 MHz CLK_OUT while READY is high, and a
+whole last pulse when PD rises.
 
 ## Results
 
@@ -121,21 +153,24 @@ every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make osc` | whole macro from power-down release at tt (the main job) |
+| `make osc` | whole macro from power-down release at tt (the main job, about 15 CPU minutes; it says where its log grows) |
 | `make rneg CORNER=ss TEMP=85` | negative resistance between XIN and XOUT at one corner |
 | `make psr CORNER=ff TEMP=85` | CLK_OUT period under 60 mV of 1 MHz supply ripple at one corner |
 | `make wake` | power-down release to CLK_OUT on the real-number model, block runs at the corner first (tt unless CORNER and TEMP say otherwise) |
 | `make hand CORNER=ss TEMP=85` | the hand analysis beside ngspice at one corner |
-| `make layout` | draws the core with Magic into `build/layout/xo_core.gds` |
-| `make lvs` | matches the extracted core against its schematic with Netgen |
-| `make pex` | writes the extracted core, parallel fingers merged, to `build/pex/xo_core.spice` |
+| `make layout` | draws every leaf, the analog part and the macro with Magic into `build/layout/`, with the macro's LEF |
+| `make lvs` | matches every drawn cell and the macro against its netlist with Netgen, writing `build/extracted/` |
+| `make pex` | the extracted netlists, the core's and the slicer's fingers merged, and the drawn wiring between the leaves, in `build/pex/` |
+| `make layout-picture` | redraws `doc/radiant_quartz_layout.png` |
+| `make duty-clk CORNER=tt TEMP=27` | CLK_OUT duty from 76 to 480 mV of XIN swing through the slicer, the clock gate and the driver |
+| `make view-params RUN=...` | regenerates the behavioural view's figures from a wake run at tt |
 | `make model-test` | Icarus reset test, the self-checking logic benches on the stand-in and on the model, Verilator lint of the qualifier, and the model's own check in Icarus and as a Verilator build |
 | `make flow` | the stock OpenROAD flow on the qualifier, sky130hd, slow and fast corners with a 5% derate |
 | `make edge-timer CORNER=tt TEMP=27` | the missing-edge timer alone at one corner |
 | `make loss CORNER=tt TEMP=27` | whole macro released, then the crystal opened in a low and in a high SCLK phase (about 16 CPU minutes each) |
 | `make qual-tran CORNER=tt TEMP=27` | the gate-level qualifier alone as transistors, 68 us (about 20 CPU minutes) |
 | `make datasheet RUN=build/signoff/radiant-quartz` | the datasheet's tables and curves from a `signoff run` output folder |
-| `make test` | builds everything, runs the project's tests, then `signoff run` on `signoff/xo_core.toml` and `signoff/radiant-quartz.toml` |
+| `make test` | builds everything, runs the project's tests, then `signoff run` on every configuration in `signoff/` |
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). `make
@@ -148,13 +183,13 @@ The range crossings outside these corners run by hand with
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: xo_bias, xo_amp, xo_boost, xo_caps, xo_slicer, xo_edge_timer |
-| spice/ | hand-written levels above the leaves: xo_core, the core-to-pad wiring and the top, radiant_quartz |
-| layout/ | the Magic script that draws xo_core |
+| spice/ | hand-written levels above the leaves: xo_core, the analog part xo_analog and the top, radiant_quartz |
+| layout/ | the Magic scripts of the four leaves, the analog part and the macro |
 | rtl/ | the qualifier, xo_qual, in SystemVerilog |
-| model/ | the real-number model of the crystal, slicer and timer, its wake bench and the block runs that give its figures |
+| model/ | the real-number model of the crystal, slicer and timer, its wake bench, the block runs that give its figures, and the macro's pin-compatible view `radiant_quartz.sv` with its figures at tt |
 | flow/ | the OpenROAD flow script, configuration and constraints for the qualifier |
 | benches/ | ngspice testbenches, with board parts in benches/lib |
-| scripts/ | synthesis script, the qualifier's netlist writer, the finger merger, the hand analysis, the noise estimate, the datasheet generator and the layout picture |
+| scripts/ | synthesis script, the qualifier's netlist writer, the finger merger, the wiring extraction and its subcircuit writer, the view's figure writer, the hand analysis, the noise estimate, the datasheet generator and the layout picture |
 | tests/ | logic testbenches, the model check, the tests of the project's own scripts, and planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole macro's models, the drawn core, each drawn leaf and the drawn macro), the locked limits and the pending list |
 | doc/ | the datasheet, design review table and design notes |

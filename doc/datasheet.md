@@ -195,9 +195,23 @@ Estimates from .noise in the noise bench at tt, ss_hot, ss_cold, ff_hot and fs_h
 
 ## Layout
 
-The core (bias, amplifier and boost) is drawn by `layout/xo_core.tcl` from the
-kit's device generators and measures 197.5 x 176.0 um. Ports are on metal3 at the
-top edge, with VDD as a metal4 strap at the top and VSS as a metal3 strap at the
-bottom.
+The macro is drawn whole and measures 390 x 382 um (0.149 mm2). Its LEF
+(`make layout` writes `build/layout/radiant_quartz.lef`) holds the pins and
+obstructions over the drawn layers outside them.
 
-![xo_core layout](xo_core_layout.png)
+| Pin | Layer | Edge |
+|---|---|---|
+| XIN, XOUT | metal2 | left (pad side), XIN at y 192.5 to 195.0 um and XOUT at y 188.0 to 191.0 um |
+| IREF, PD, CLK_OUT | metal2 | bottom |
+| READY | metal2 | right |
+| VDD | metal4 | top, on the inner ring |
+| VSS | metal3 | bottom, on the outer ring |
+
+The load capacitors alone present 13.12 pF (ff_hot) to 16.58 pF (ss_hot) on each
+crystal pin at 16 MHz, 14.80 pF at tt, against a budget of 14.7 pF +/-15%
+(`signoff run signoff/xo_caps.toml`, extracted, 2026-12-26). With the devices,
+the drawn wiring and the board's 2.5 pF of pad and trace, each pin totals about
+18 pF at tt. XIN and XOUT cross the supply rings under VSS metal only, and the
+drawn wiring adds 3.9 fF between the crystal pins.
+
+![radiant_quartz layout](radiant_quartz_layout.png)

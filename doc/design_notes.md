@@ -4,8 +4,9 @@ Each entry is a design failure met while building the macro, with its cause and
 the fix. The figures in each entry come from development runs (`signoff sim` of
 the project's bench at the corner named, on the design as it was before the
 fix). Unless an entry or its section says extracted core, the core was a
-schematic in that run. The slicer and the load capacitors are always
-schematics. Figures after a fix are from the run each entry names.
+schematic in that run. Before the section on the drawn macro, the slicer, the
+load capacitors and the timer were schematics. Figures after a fix are from the
+run each entry names.
 
 ## Bias and amplifier
 
@@ -294,6 +295,143 @@ device with `mult` and `m`, which the kit's mismatch terms divide by
 (`sqrt(l*w*mult)`). The merged netlist gave the same rneg at every corner and
 the same gsup at tt as the finger-level one, and the osc bench took 9 min 6 s at
 tt. The ripple bench read 0.507 ns merged against 0.606 ns finger-level at tt.
+
+## Drawn macro
+
+The macro is drawn in two levels. `layout/xo_analog.tcl` places the four drawn
+leaves and joins them with explicit straps, which it draws in a cell of their
+own (xo_analog_wiring). `layout/radiant_quartz.tcl` places that analog part and
+the qualifier as the OpenROAD flow routed it (6_final.gds), inside a VSS ring on
+metal3 and a VDD ring on metal4, and writes the GDS and the LEF. Figures in this
+section come from `signoff sim` runs of 2026-12-26 on the drawn cells, named in
+each entry, unless they name the full run.
+
+| Cell | Script | Size (um) | Matching and placement |
+|---|---|---|---|
+| xo_core | layout/xo_core.tcl | 197.5 x 176.0 | as before, placed mirrored so that XOUT and XIN leave on the left of its ports |
+| xo_caps | layout/xo_caps.tcl | 135.84 x 136.4 | two 2 x 4 arrays of 30 x 30 um units, top plates on the pins, one metal3 VSS plate under both |
+| xo_slicer | layout/xo_slicer.tcl | 214.0 x 160.0 | replica, slicer and qualifier first stages interdigitated (R S Q R R Q S R R S Q R) in one NMOS and one PMOS row with dummies; RB, RB2 and ROFF as legs side by side; MOFF and MOFD in one array; CC and CC2 with the bottom plate on XIN; CRAIL and CDAMP in their own column beside the rows |
+| xo_edge_timer | layout/xo_edge_timer.tcl | 52.9 x 54.2 | timing MIMs beside their current sources, the reset pairs beside them |
+| xo_analog | layout/xo_analog.tcl | 367.25 x 360.0 | the leaves and their straps |
+| radiant_quartz | layout/radiant_quartz.tcl | 390.0 x 382.0 | xo_analog, the routed qualifier and the supply rings |
+
+The capacitors sit above the core on the pad edge and the slicer beside them,
+with the timer right of the core and the qualifier below the slicer. XIN and
+XOUT leave the core into a channel above it and run short and wide into their
+plates and out to the pad edge. The other ports turn right, the rightmost
+lowest, so that no run crosses another. VBP runs between VDD guard lines on
+metal2 over a VDD plate on metal1, up the gap between the capacitors and the
+slicer. Where XIN's metal4 run to the slicer crosses VBP, a VDD plate on metal3
+lies between the two. The VDD ring is open on the pad edge, so that XIN and XOUT
+cross the rings under VSS metal only.
+
+The benches take the drawn wiring between the leaves, not an estimate.
+`scripts/extract_wiring.tcl` extracts xo_analog_wiring alone, and
+`scripts/wires_spice.py` writes it as the subcircuit xo_analog_wires (XIN, XOUT,
+VBP, VDD, VSS) with every coupling between those nets on its own pair. The
+substrate is VSS, and couplings to the other nets, which are driven or held at
+DC, go to VSS. It holds 84.2 fF from VBP to VDD, 2.2 fF from VBP to VSS, 27.9 fF
+from XIN to VSS, 16.7 fF from XOUT to VSS, 3.9 fF between XIN and XOUT, 4.1 fF
+from XIN to VDD and 0.24 fF from XIN to VBP. The estimate that it replaces put
+100 fF from each pin to VSS, 10 fF between the pins and nothing on VBP. The
+leaves' own wiring comes from their extractions, and the slicer's fingers are
+merged as the core's are.
+
+**gsup crossed its 10 uA/V limit on the whole extracted analog part.** Once the
+drawn wiring replaced the estimate, gsup read 9.68 uA/V at ss_cold on the
+leaves, and the analog part extracted whole read 10.10 uA/V at ss_cold and
+9.97 uA/V at ss_hot (`signoff sim benches/macro_long.toml gsup`). Three
+couplings carried most of it, each fixed in turn:
+- VBP's channel and riser had 6.9 fF to the substrate. A VDD plate on metal1
+  now lies under the whole run, which moved VBP's ground share in the wiring
+  from 7.8 to 2.2 fF.
+- The slicer's second cut ran VBP on its own channel track with 10.7 fF to VSS.
+  A VDD plate on metal1 under that track took it to 9.2 fF.
+- XIN coupled to VDD. Its run to the pad lay 1 um above the core's VDD strap
+  for 96 um, its riser to the slicer lay 0.85 um from a VBP guard, and its
+  metal4 crossed a wide VDD plate over VBP. Deleting the XIN-VDD capacitors
+  from the extracted netlist lowered gsup by 0.033 uA/V per fF, against
+  0.006 uA/V per fF on XOUT. XOUT now runs next to the core's strap with XIN
+  above it, the riser keeps its distance from the guard, and the crossing is
+  1.5 um wide, which took the wiring's XIN-VDD from 4.1 to 1.8 fF.
+
+**The missing-edge timer's time-out grew by 20 to 25% once drawn.** Its wiring
+adds about 9 fF on TH and 11.5 fF on TL, which took the time-out to 0.94 us at
+ss_hot against the 1 us limit. The timing MIMs went from 4 x 4 to 3.5 x 3.5 um,
+and `signoff run signoff/xo_edge_timer.toml` read 0.43 to 0.82 us. A first
+routing with TH, TL and NB on adjacent tracks had added 25 fF to each timing
+node (1.2 to 1.5 us at the hot corners); TH now runs on its own wire.
+
+**CLK_OUT fell 4 ps before STOP crossed mid-rail at ff_hot.** The drawn timer's
+unit inverter drove STOP with a slower edge, so the and2b_4 switched first and
+the row stop_forces_low read 0. STOP now comes from an inv_2, which has the
+same footprint, and the row reads 1 at ff_hot.
+
+**Full top-plate contacts put the load capacitors over their budget.** Magic
+counts metal4 over a MIM plate as wiring to the bottom plate, which added 0.7 pF
+and gave 17.04 pF at ss_hot. The contacts now cover 30% of each plate.
+
+**Flattened kit cells failed licon.11 in Magic.** Pin contacts painted into a
+flattened cell replaced its diffusion contacts. The slicer and the timer place
+the kit cells whole.
+
+**The drawn slicer moved the QUAL threshold and the duty.** The rail-domain
+stages run on microamps, so their wiring counts. The first cut routed every
+stage through a shared track channel (O1 54 fF, OQ 49 fF, O2 and O3 30 fF, PQB
+26 fF), and at tt it read a QUAL threshold of 33.4 to 39.3 mV over 20 samples,
+one of which never rose, against 24.7 to 31.0 mV on the schematic. SCLK's duty
+read 51.8 to 53.4% at tt and up to 54.4% at ff_hot, and the idle slicer toggled
+every few microseconds at ff_hot, where the startup row read 140 us. Removing
+the wiring on OQ, PQB and PQ from the extracted netlist took the threshold from
+36 to 29 mV. The second cut joins each stage to the next locally and moves
+CRAIL and CDAMP off the rows, which halved most of that wiring (O1 32.7 fF, OQ
+29.6 fF, O3 18.1 fF, PQ 9.8 fF), but the threshold still read 4.6 to 5.5 mV high
+and the duty 1.3 to 2.9% high, and startup read 136 us at ff_hot. About 11 fF on
+O1 and OQ comes with the interdigitated fingers themselves. The third attempt
+sets the sizes on the extraction: ROFF is 8.6 um instead of 11.5 um, and MP3 and
+MPY go back to W 2 and W 3 (see the duty entry below). The extracted slicer's
+nominal QUAL threshold now reads 25.8 mV at ff_hot to 32.0 mV at ss_hot,
+against 26.7 to 32.7 mV on the schematic, and startup reads 14.7 us at ff_hot.
+
+**The nominal CLK_OUT duty sat 1 to 2% under 50%, and the systematic part is in
+the rail-domain stages.** A bench that drives the slicer through the clock gate
+and the CLK_OUT driver (`make duty-clk`, benches/duty_clk.sp) read O3's duty at
+48.0 to 48.6% from 80 to 480 mV of XIN amplitude at tt. The level shift's output
+follows O3 within 0.3%, and the kit cells after it move the duty by at most
+0.5%. O3 rises late because its PMOS is a unit lvt device on a 0.6 to 1.2 V rail.
+On the schematic, MP3 at 2.5 times MN3 and MPY at twice MPX brought CLK_OUT to
+49.3 to 50.8% at every corner. Once the slicer was drawn, its wiring moved the
+duty up by 2 to 3%, and with those sizes the idle slicer toggled at ff_hot, so
+MP3 and MPY went back to their earlier sizes. On the extracted slicer CLK_OUT's
+duty reads 48.05% (fs_hot, 480 mV) to 51.16% (ss_cold, 76 mV), from 76 to 480 mV
+of swing at every corner (`signoff sim benches/long.toml duty_clk`). The spread
+over corners and swing is 3.1%, wider than the 49 to 51% aim, so the aim is
+missed after three attempts and stands in `signoff/pending` with this figure.
+
+**At tt every rneg mismatch sample read below the nominal run, and at ss_hot
+every one read above it.** The nominal run is the odd one out. In the exactly
+matched nominal simulation the slicer's self-biased first stage holds stages 2
+and 3 at their trip points, where the slicer loads XIN with -131 uS and 1.19 pF
+at tt and +9 uS and 1.76 pF at ss_hot. Any imbalance of 0.1 mV or more, of
+either sign, rails those stages and changes the load to about +35 to +41 uS and
+0.9 to 1.0 pF, so every sample reads the same shift. A DC source of +/-0.1 to
++/-3 mV in series with RB in the nominal deck, with no mismatch at all, moved
+rneg at tt from 599.4 to 555.1 to 560.7 ohm, and at ss_hot from 436.5 to 442.5
+to 447.5 ohm. The sample decks differ from the nominal only in the kit's
+mismatch switch and the seed, and the shift stays when only the MOSFETs'
+mismatch is on. These runs used the committed slicer of that day through
+scratch copies of signoff's own decks (build/rneg_study). The loop behind the
+-131 uS at tt was not isolated. The samples show how a real part biases, and the
+300 ohm limit holds with margin either way.
+
+**Magic loaded the previous run's cell.** The assembly scripts add the layout
+folder to Magic's path, so `load xo_analog` read the last run's cell and the new
+straps were painted over the old ones (LVS shorted PD_A to VSS). Each script now
+deletes its own cells first.
+
+**The routed qualifier lost its cells in the macro's GDS.** The flow's GDS was
+read with `gds readonly` by a relative path, which no longer held once the
+script moved into the layout folder to write. The path is now absolute.
 
 ## Slicer rail damping
 
