@@ -273,7 +273,8 @@ which are not built yet, and stand in ``signoff/pending``.
        coupling on its own net.
      - gsup on the leaves with the drawn wiring at every corner (row gsup),
        and gsup and ripple on the whole extracted analog part at ss_cold and
-       ss_hot (design notes, drawn macro).
+       ss_hot with ``benches/macro_long.toml``: gsup 9.88 and 9.74 uA/V,
+       period modulation 0.783 and 0.531 ns (design notes, drawn macro).
    * - 23
      - A TCXO's clipped-sine output, rated for 10 kohm and 10 pF, cannot drive
        the crystal pin's 18 pF at 16 MHz.

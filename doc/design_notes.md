@@ -330,9 +330,9 @@ The benches take the drawn wiring between the leaves, not an estimate.
 `scripts/wires_spice.py` writes it as the subcircuit xo_analog_wires (XIN, XOUT,
 VBP, VDD, VSS) with every coupling between those nets on its own pair. The
 substrate is VSS, and couplings to the other nets, which are driven or held at
-DC, go to VSS. It holds 84.2 fF from VBP to VDD, 2.2 fF from VBP to VSS, 27.9 fF
-from XIN to VSS, 16.7 fF from XOUT to VSS, 3.9 fF between XIN and XOUT, 4.1 fF
-from XIN to VDD and 0.24 fF from XIN to VBP. The estimate that it replaces put
+DC, go to VSS. It holds 83.9 fF from VBP to VDD, 2.2 fF from VBP to VSS, 27.1 fF
+from XIN to VSS, 23.6 fF from XOUT to VSS, 3.7 fF between XIN and XOUT, 1.8 fF
+from XIN to VDD and 0.13 fF from XIN to VBP. The estimate that it replaces put
 100 fF from each pin to VSS, 10 fF between the pins and nothing on VBP. The
 leaves' own wiring comes from their extractions, and the slicer's fingers are
 merged as the core's are.
@@ -355,6 +355,17 @@ couplings carried most of it, each fixed in turn:
   above it, the riser keeps its distance from the guard, and the crossing is
   1.5 um wide, which took the wiring's XIN-VDD from 4.1 to 1.8 fF.
 
+The whole extracted analog part now reads 9.88 uA/V at ss_cold and 9.74 uA/V at
+ss_hot, and the leaves with the drawn wiring read 9.60 uA/V at ss_cold
+(`signoff sim` of the final layout, 2026-12-26). The margin on the whole part is
+0.12 uA/V. The core's own VBP has 19.6 fF to VSS, the largest share left, and
+was not redrawn.
+
+The ripple bench on the whole extracted analog part read a period modulation of
+0.783 ns at ss_cold and 0.531 ns at ss_hot with the final layout, against 1.5 ns
+(`signoff sim benches/macro_long.toml ripple`, 2026-12-26, about 24 CPU minutes
+a corner beside a CI run), and 0.686 and 0.568 ns with the slicer's first cut.
+
 **The missing-edge timer's time-out grew by 20 to 25% once drawn.** Its wiring
 adds about 9 fF on TH and 11.5 fF on TL, which took the time-out to 0.94 us at
 ss_hot against the 1 us limit. The timing MIMs went from 4 x 4 to 3.5 x 3.5 um,
@@ -362,10 +373,13 @@ and `signoff run signoff/xo_edge_timer.toml` read 0.43 to 0.82 us. A first
 routing with TH, TL and NB on adjacent tracks had added 25 fF to each timing
 node (1.2 to 1.5 us at the hot corners); TH now runs on its own wire.
 
-**CLK_OUT fell 4 ps before STOP crossed mid-rail at ff_hot.** The drawn timer's
-unit inverter drove STOP with a slower edge, so the and2b_4 switched first and
-the row stop_forces_low read 0. STOP now comes from an inv_2, which has the
-same footprint, and the row reads 1 at ff_hot.
+**CLK_OUT fell before STOP crossed mid-rail.** The drawn timer's unit inverter
+drove STOP with a slower edge, so the and2b_4 switched first, 4 ps ahead at
+ff_hot, and the row stop_forces_low read 0. An inv_2 mended ff_hot but left
+fs_hot 81 ps ahead in the full run of 2026-12-26, where the slow PMOS makes
+STOP's rise slow and the fast NMOS puts the and2b_4's input trip low. STOP now
+comes from an inv_4, and CLK_OUT falls 12 to 76 ps after STOP's mid-rail
+crossing at every corner (`signoff sim` of edge_timer).
 
 **Full top-plate contacts put the load capacitors over their budget.** Magic
 counts metal4 over a MIM plate as wiring to the bottom plate, which added 0.7 pF
