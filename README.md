@@ -91,50 +91,56 @@ whole last pulse when PD rises.
 
 ## Results
 
-All figures come from one clean-clone `.ci/run` of 2026-12-25 at commit
-97b5927 on 8 cores, which took 24 min 30 s. It ran `signoff run` on
-`signoff/xo_core.toml` and on `signoff/radiant-quartz.toml`, and both ended
-SIGNOFF PASS. The core (bias, amplifier and boost) is simulated from its
-extracted layout in every bench, and the kit cells of the clock gate, the
-buffers and the qualifier from their extracted layouts. The load capacitors,
-the slicer and the missing-edge timer, with the kit cells inside them, are
-schematics with junction areas, so signoff labels the models configuration's
-rows "on the schematic". Worst is the worst corner or mismatch sample over tt,
-ss_hot, ss_cold, ff_hot and fs_hot. The datasheet (`doc/datasheet.md`) gives
-every row with its least and greatest figure, and the curves.
+All figures come from one clean-clone `.ci/run` of 2026-12-26 at commit 8c4a1e9
+on 8 cores, which took 65 min 38 s of wall time and 397 CPU minutes, with two
+by-hand runs of the whole analog part beside it for about 30 minutes. It ran
+`signoff run` on every configuration in `signoff/`, and each ended SIGNOFF PASS.
+Every analog leaf is simulated from its extracted layout, the core's and the
+slicer's fingers merged, with the drawn wiring between the leaves, and the kit
+cells of the clock gate, the buffers and the qualifier from their extracted
+layouts. Worst is the worst corner or mismatch sample over tt, ss_hot, ss_cold,
+ff_hot and fs_hot. The datasheet (`doc/datasheet.md`) gives every row with its
+least and greatest figure, and the curves.
 
 | Row | Limit | Worst | Range | Where | From |
 |---|---|---|---|---|---|
-| Negative resistance at 16 MHz | >= 300 ohm | 436.5 ohm | 436.5 to 599.4 ohm | ss_hot | extracted core |
-| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 440.3 ohm | 440.3 to 595.1 ohm | ss_hot, sample 6 | extracted core |
-| Supply to bias current at 1 MHz | <= 10 uA/V | 8.58 uA/V | 7.34 to 8.58 uA/V | ss_cold | extracted core |
-| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.78 ns | 0.453 to 0.78 ns | ss_cold | extracted core |
-| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 47.36% | 47.36 to 48.96% | ff_hot | extracted core |
-| Power-down current, logic included | <= 1 uA | 0.069 uA | | ff_hot only | extracted core and cells |
-| Running supply current | <= 600 uA | 322.3 uA | | tt only | extracted core |
-| Wake-up from 1 uV to CLK_OUT | <= 1.5 ms (stretch 0.8 ms) | 0.658 ms | 0.615 to 0.658 ms | ss_hot | model |
-| Model Rneg against the transistors | <= 15% | 3.9% | | tt only | model |
-| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 at every corner, release 132.1 to 146.3 us | | extracted core |
-| Self-bias start-up | <= 100 us | 20.3 us | 15.7 to 20.3 us | | extracted core |
-| Ringing 1 us after a kick | <= 0.1 | 0.0082 | 4.0e-5 to 0.0082 | | extracted core |
-| Logic bench (stand-in and model) and reset test | 0 failed, 0 unknown | 0, 0 | | | Icarus, RTL and gate level |
-| Qualifier through the OpenROAD flow, slow and fast with 5% derate | slack >= 0, 0 violations | setup 4.08 ns, hold 0.153 ns, 0 | | | routed gates |
-| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 23.3 mV | 23.3 to 35.3 mV | ff_hot, sample 20 | schematic slicer |
-| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 0.86 us | 0.30 to 0.86 us | | schematic slicer |
-| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 46.86% | 46.86 to 52.73% | ff_hot, sample 12 | schematic slicer |
-| SCLK duty at 0.5 V and 50 mV (own rows) | 45 to 55% | 47.75% | 47.75 to 51.31% | fs_hot | schematic slicer |
-| Missing-edge timer time-out (own row) | 0.25 to 1 us | 0.40 us | 0.40 to 0.77 us | ss_cold | schematic timer |
-| Hand analysis over ngspice, Rneg without and with boost (own rows) | 0.8 to 1.25 | 1.113 | 0.961 to 1.113 | ff_hot | hand analysis |
+| Negative resistance at 16 MHz | >= 300 ohm | 424.5 ohm | 424.5 to 544.5 ohm | ss_hot | extracted leaves and wiring |
+| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 424.6 ohm | 424.6 to 570.1 ohm | ss_hot, sample 18 | extracted leaves and wiring |
+| Negative resistance of the whole extracted analog part, boost low | >= 300 ohm | 424.5 ohm | 424.5 to 544.5 ohm | ss_hot | extracted analog part |
+| Supply to bias current at 1 MHz | <= 10 uA/V | 9.598 uA/V | 8.462 to 9.598 uA/V | ss_cold | extracted leaves and wiring |
+| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.801 ns | 0.438 to 0.801 ns | ss_cold | extracted leaves and wiring |
+| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 48.08% | 48.08 to 49.92% | ss_hot | extracted leaves and wiring |
+| Power-down current, logic included | <= 1 uA | 0.06976 uA | 0.06976 to 0.06976 uA | ff_hot | extracted leaves and cells |
+| Running supply current | <= 600 uA | 324.4 uA | 324.4 to 324.4 uA | tt | extracted leaves and wiring |
+| Wake-up from 1 uV to CLK_OUT | <= 1.5 ms (stretch 0.8 ms) | 0.6561 ms | 0.6142 to 0.6561 ms | ss_hot | model |
+| Model Rneg against the transistors | <= 15% | 5.64% | 5.64 to 5.64% | tt | model |
+| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 to 1 | ff_hot | extracted leaves and wiring |
+| Self-bias start-up | <= 100 us | 20.02 us | 14.69 to 20.02 us | ss_hot | extracted leaves and wiring |
+| Ringing 1 us after a kick | <= 0.1 | 0.01833 | 4.05e-05 to 0.01833 | fs_hot | extracted leaves and wiring |
+| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 36.47 mV | 23.9 to 36.47 mV | ss_hot, sample 8 | extracted slicer |
+| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 1.148 us | 0.4232 to 1.148 us | ss_hot, sample 20 | extracted slicer |
+| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 54.35% | 47.83 to 54.35% | ss_cold, sample 9 | extracted slicer |
+| SCLK duty at 0.5 V (own row) | 45 to 55% | 48.2% | 48.2 to 50.35% | fs_hot | extracted slicer |
+| SCLK duty at 50 mV (own row) | 45 to 55% | 52.64% | 49.37 to 52.64% | ss_cold | extracted slicer |
+| Missing-edge timer time-out (own row) | 0.25 to 1 us | 0.8185 us | 0.4332 to 0.8185 us | ss_hot | extracted timer |
+| Hand analysis over ngspice, Rneg without and with boost (own rows) | 0.8 to 1.25 | 1.16 | 1.025 to 1.16 | ff_hot | hand analysis |
+| Drawn slicer alone: QUAL threshold, 20 samples at tt | 20 to 40 mV | 32.43 mV | 25.98 to 32.43 mV | tt, sample 8 | extracted slicer |
+| Drawn timer alone: time-out | 0.25 to 1 us | 0.8185 us | 0.4332 to 0.8185 us | ss_hot | extracted timer |
+| Drawn load capacitors alone: each pin at 16 MHz | 12.5 to 17 pF | 16.58 pF | 13.12 to 16.58 pF | ss_hot | extracted capacitors |
 
-The drawn core has zero DRC errors in Magic and in the kit's KLayout deck, and
-Netgen matches it against its schematic, in the same run. The stretch row on
-period modulation is missed at four corners (0.78 ns at ss_cold is the worst),
-and the wake-up stretch row is met at every corner. Four planted faults are
-caught in the same run: a filter bypass switch gated from the wrong net fails
-gsup, the load mirror M2 drawn with half its units (schematic and layout alike)
-fails rneg and moves the model's gm, a cascode gate shifted by one finger in
-the layout fails LVS, and a release compared at the wrong count fails the logic
-bench. `signoff/pending` holds no row.
+Every drawn cell (the four leaves, the analog part and the macro) has zero DRC
+errors in Magic and in the kit's KLayout deck, Netgen matches each against its
+netlist, the macro against the flow's routed netlist, and the macro's LEF passes
+signoff's check, in the same run. The stretch row on period modulation is
+missed (0.801 ns at ss_cold is the worst), and the wake-up stretch row is met at
+every corner. Five planted faults are caught in the same run: a filter bypass
+switch gated from the wrong net fails gsup, the load mirror M2 drawn with half
+its units fails rneg and moves the model's gm, a cascode gate shifted by one
+finger fails the core's LVS, a release compared at the wrong count fails the
+logic bench, and the timer's VBP strap moved onto the VDD guard fails the
+macro's LVS. `signoff/pending` holds the nominal duty's 49 to 51% aim, which
+is missed (48.05 to 51.16% on the duty_clk bench), and the modes and the
+amplitude loop, which are not built yet.
 
 In the osc bench the qualifier's registers run in Icarus through ngspice's
 d_cosim, because the whole macro with the gate-level qualifier took 47 CPU

@@ -710,3 +710,21 @@ A whole `.ci/run` in a clean clone on 8 cores (2026-12-25, at commit 97b5927)
 took 24 min 30 s of wall time, against an aim of 30 minutes. The osc bench,
 now with the clock loss and the damped slicer, took up to about 22 CPU minutes
 a corner with the other benches sharing the cores.
+
+With the drawn leaves, one run of each bench on one idle core at tt
+(`signoff sim`, user time, 2026-12-26) took: slicer_match 36 s on the merged
+extracted slicer (54 s with Magic's separate fingers, 34 s on the schematic),
+30 us of the osc bench 218 s, so about 20 minutes for its 170 us, macro_rneg
+11 s, edge_timer about 6 s, and caps 1 s. The ripple bench on the whole
+extracted analog part took about 24 CPU minutes a corner beside a CI run, and
+runs by hand only.
+
+A clean-clone `.ci/run` of 2026-12-26 at commit 8c4a1e9 on 8 cores took 65 min
+38 s of wall time and 397 CPU minutes, with two by-hand ripple runs and the
+datasheet's curve benches beside it for about half of that time. The osc bench
+took about 45 CPU minutes a corner in it, against about 20 on an idle core, and
+the 100 slicer_match runs about a minute each: on this machine a run's CPU time
+grows by about 1.6 times when every core is busy. The total is about twice the
+200 CPU minutes that a 2-core machine can give CI in its 120 minutes, so it
+stands in `signoff/pending` until the osc and slicer_match decks are made
+faster.
