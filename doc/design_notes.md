@@ -715,7 +715,7 @@ With the drawn leaves, one run of each bench on one idle core at tt
 (`signoff sim`, user time, 2026-12-26) took: slicer_match 36 s on the merged
 extracted slicer (54 s with Magic's separate fingers, 34 s on the schematic),
 30 us of the osc bench 218 s, so about 20 minutes for its 170 us, macro_rneg
-11 s, edge_timer about 6 s, and caps 1 s. The ripple bench on the whole
+11 s, edge_timer about 28 s, and caps under 1 s. The ripple bench on the whole
 extracted analog part took about 24 CPU minutes a corner beside a CI run, and
 runs by hand only.
 
