@@ -11,29 +11,8 @@ snap internal
 addpath $out
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
-proc via4 {x y} { square m4 $x $y 1.0; square m5 $x $y 1.15; square via4 $x $y 1.0 }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
-proc vias {kind x1 y1 x2 y2} {
-    for {set x [expr {$x1 + 0.5}]} {$x <= $x2 - 0.45} {set x [expr {$x + 1.0}]} {
-        for {set y [expr {$y1 + 0.5}]} {$y <= $y2 - 0.45} {set y [expr {$y + 1.0}]} {
-            $kind $x $y
-        }
-    }
-}
+# Load the drawing primitives
+source [file join [file dirname [info script]] paint.tcl]
 
 # Read the routed qualifier as the flow wrote it
 gds readonly true
@@ -96,36 +75,36 @@ rect m3 [expr {$qx + 54.18}] [expr {$qy + 19.23}] [expr {$ax + 364.25}] [expr {$
 
 # Run PD and CLK_OUT down to the bottom edge and READY out to the right edge on metal2,
 # under both rings
-foreach {net dx y} {PD -0.7 34.34 CLK_OUT -1.5 39.78} {
+foreach {net direction dx y} {PD input -0.7 34.34 CLK_OUT output -1.5 39.78} {
     set x [expr {$qx + $dx}]
     rect m3 [expr {$x - 0.25}] [expr {$qy + $y - 0.15}] [expr {$qx + 0.8}] [expr {$qy + $y + 0.15}]
     via2 $x [expr {$qy + $y}]
     rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$qy + $y}]
-    pin $net m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 1.0
+    pin $net $direction signal m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 1.0
 }
 set xready [expr {$qx + 29.67}]
 set yready [expr {$qy + 57.0}]
 rect m2 [expr {$xready - 0.15}] [expr {$qy + 54.5}] [expr {$xready + 0.15}] [expr {$yready + 0.15}]
 rect m2 [expr {$xready - 0.15}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
-pin READY m2 [expr {$width - 1.0}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
+pin READY output signal m2 [expr {$width - 1.0}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
 
 # Run IREF down to the bottom edge, stepping to metal2 before the VSS ring
 set xiref [expr {$ax + 201.5}]
 via2 $xiref [expr {$ay - 0.5}]
 rect m3 [expr {$xiref - 0.25}] [expr {$ay - 0.75}] [expr {$xiref + 0.25}] $ay
 rect m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] [expr {$ay - 0.5}]
-pin IREF m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] 1.0
+pin IREF input analog m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] 1.0
 
 # Run XIN and XOUT out to the pad edge
 rect m2 0 [expr {$ay + 181.5}] $ax [expr {$ay + 184.0}]
 rect m2 0 [expr {$ay + 177.0}] $ax [expr {$ay + 180.0}]
-pin XIN m2 0 [expr {$ay + 181.5}] 1.0 [expr {$ay + 184.0}]
-pin XOUT m2 0 [expr {$ay + 177.0}] 1.0 [expr {$ay + 180.0}]
+pin XIN inout analog m2 0 [expr {$ay + 181.5}] 1.0 [expr {$ay + 184.0}]
+pin XOUT inout analog m2 0 [expr {$ay + 177.0}] 1.0 [expr {$ay + 180.0}]
 
 # Bring the supplies to the boundary
-pin VSS m3 100.0 0 120.0 4.0
+pin VSS inout ground m3 100.0 0 120.0 4.0
 rect m4 200.0 [expr {$height - 9.0}] 220.0 $height
-pin VDD m4 200.0 [expr {$height - 1.0}] 220.0 $height
+pin VDD inout power m4 200.0 [expr {$height - 1.0}] 220.0 $height
 
 # Write the macro and its abstract
 select top cell

@@ -10,31 +10,8 @@ snap internal
 addpath $out
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
-
-# Fill a rectangle with a via array on a 1 um pitch
-proc vias {kind x1 y1 x2 y2} {
-    for {set x [expr {$x1 + 0.5}]} {$x <= $x2 - 0.45} {set x [expr {$x + 1.0}]} {
-        for {set y [expr {$y1 + 0.5}]} {$y <= $y2 - 0.45} {set y [expr {$y + 1.0}]} {
-            $kind $x $y
-        }
-    }
-}
+# Load the drawing primitives
+source [file join [file dirname [info script]] paint.tcl]
 
 # Run half-micron tracks: horizontal on metal2, vertical on metal3
 proc hline {x1 x2 y} { rect m2 [expr {min($x1,$x2) - 0.25}] [expr {$y - 0.25}] [expr {max($x1,$x2) + 0.25}] [expr {$y + 0.25}] }
@@ -238,17 +215,17 @@ getcell xo_edge_timer v child 0 0 parent [u 205.0] [u 175.0]
 getcell xo_analog_wiring child 0 0 parent 0 0
 
 # Label the ports
-pin XIN m2 -3.0 181.5 -2.0 184.0
-pin XOUT m2 -3.0 177.0 -2.0 180.0
-foreach net {BOOST PD_A STOP SCLK QUAL} {
+pin XIN inout analog m2 -3.0 181.5 -2.0 184.0
+pin XOUT inout analog m2 -3.0 177.0 -2.0 180.0
+foreach {net direction} {BOOST input PD_A input STOP output SCLK output QUAL output} {
     set x $column($net)
     set y $qual_pin($net)
-    pin $net m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    pin $net $direction signal m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
-pin IREF m3 [expr {$column(IREF) - 0.25}] 0 [expr {$column(IREF) + 0.25}] 0.5
-pin VSSA m3 [expr {$column(VSSA) - 0.25}] 0 [expr {$column(VSSA) + 0.25}] 0.5
-pin VSS m3 0 0 197.5 1.5
-pin VDD m4 0 174.0 2.0 176.0
+pin IREF input analog m3 [expr {$column(IREF) - 0.25}] 0 [expr {$column(IREF) + 0.25}] 0.5
+pin VSSA inout ground m3 [expr {$column(VSSA) - 0.25}] 0 [expr {$column(VSSA) + 0.25}] 0.5
+pin VSS inout ground m3 0 0 197.5 1.5
+pin VDD inout power m4 0 174.0 2.0 176.0
 
 # Write the cell
 select top cell

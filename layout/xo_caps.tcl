@@ -5,19 +5,8 @@ file mkdir $out
 drc off
 snap internal
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
+# Load the drawing primitives
+source [file join [file dirname [info script]] paint.tcl]
 
 # Set the floorplan: two 2 x 4 arrays of 64.92 x 126.4 um over one VSS plate
 set width 135.84
@@ -29,11 +18,7 @@ load xo_caps_build
 
 # Draw each array in its own cell, centred on (x, ymid)
 foreach {net x} $arrays {
-    set name xo_caps_[string tolower $net]
-    load $name -silent
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30 nx 2 ny 4 ccov 30}]
-    load xo_caps_build -silent
-    getcell $name child 0 0 parent [u $x] [u $ymid]
+    device sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 4 ccov 30} $x $ymid
 }
 
 # Fill the bottom plates into one VSS plate
@@ -63,9 +48,9 @@ square m2 $xtap $ytap 0.25
 square via2 $xtap $ytap 0.14
 
 # Label the ports at the bottom edge
-pin XIN m4 [expr {33.96 - 21.705}] 0 [expr {33.96 + 20.245}] 1.0
-pin XOUT m4 [expr {101.88 - 21.705}] 0 [expr {101.88 + 20.245}] 1.0
-pin VSS m3 0 0 $width 1.0
+pin XIN inout analog m4 [expr {33.96 - 21.705}] 0 [expr {33.96 + 20.245}] 1.0
+pin XOUT inout analog m4 [expr {101.88 - 21.705}] 0 [expr {101.88 + 20.245}] 1.0
+pin VSS inout ground m3 0 0 $width 1.0
 
 # Flatten into xo_caps and write it
 flatten xo_caps

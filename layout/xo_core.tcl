@@ -6,34 +6,8 @@ drc off
 snap internal
 set devices 0
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
-proc via4 {x y} { square m4 $x $y 1.0; square m5 $x $y 1.15; square via4 $x $y 1.0 }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
-
-# Draw one kit device in its own cell and place its origin at (x, y)
-proc device {gen params x y} {
-    global devices
-    incr devices
-    set name xo_dev$devices
-    load $name -silent
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    load xo_core_build -silent
-    getcell $name child 0 0 parent [u $x] [u $y]
-}
+# Load the drawing primitives
+source [file join [file dirname [info script]] paint.tcl]
 
 # Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
 set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
@@ -390,11 +364,13 @@ foreach n $tracknets {
     if {$n eq "VSS"} { set ya 64.5 }
     rect m3 [expr {$track($n) - 0.25}] $ya [expr {$track($n) + 0.25}] $yb
 }
+array set kind {VSSA {inout ground} IREF {input analog} PD_A {input signal} BOOST {input signal}
+    XIN {inout analog} XOUT {inout analog} VBP {output analog}}
 foreach n $ports {
-    pin $n m3 [expr {$track($n) - 0.25}] [expr {$ytop - 1.0}] [expr {$track($n) + 0.25}] $ytop
+    pin $n {*}$kind($n) m3 [expr {$track($n) - 0.25}] [expr {$ytop - 1.0}] [expr {$track($n) + 0.25}] $ytop
 }
-pin VDD m4 0 [expr {$ytop - 2.0}] 197.5 $ytop
-pin VSS m3 0 0 197.5 1.5
+pin VDD inout power m4 0 [expr {$ytop - 2.0}] 197.5 $ytop
+pin VSS inout ground m3 0 0 197.5 1.5
 
 # Flatten into xo_core and write it
 flatten xo_core

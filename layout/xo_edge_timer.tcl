@@ -7,38 +7,14 @@ snap internal
 set devices 0
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
+# Load the drawing primitives, flattening each device in place
+source [file join [file dirname [info script]] paint.tcl]
+set flatten_devices 1
 
 # Place a cell with its origin at (x, y)
 proc place {name x y} {
     load xo_edge_timer_build -silent
     getcell $name child 0 0 parent [u $x] [u $y]
-}
-
-# Draw one kit device in its own cell and place its centre at (x, y)
-proc device {gen params x y} {
-    global devices
-    incr devices
-    set name xo_timer_dev$devices
-    load $name -silent
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    place $name $x $y
-    flatten -doinplace
 }
 
 # Set the channel: one metal3 track per net, VBP between two VDD tracks.
@@ -292,13 +268,15 @@ cellname rename xo_edge_timer_build xo_edge_timer
 load xo_edge_timer
 
 # Label the ports
+array set kind {VSS {inout ground} VDD {inout power} VBP {input analog}
+    SCLK {input signal} PD_A {input signal} STOP {output signal}}
 foreach n {VSS VDD VBP} {
-    pin $n m3 [expr {$track($n) - 0.25}] 0 [expr {$track($n) + 0.25}] 1.0
+    pin $n {*}$kind($n) m3 [expr {$track($n) - 0.25}] 0 [expr {$track($n) + 0.25}] 1.0
 }
 foreach n $logic {
     set yp [expr {$ytop - 1.0 - [lsearch $logic $n]*1.0}]
     rect m3 $track($n) [expr {$yp - 0.25}] $xedge [expr {$yp + 0.25}]
-    pin $n m3 [expr {$xedge - 1.0}] [expr {$yp - 0.25}] $xedge [expr {$yp + 0.25}]
+    pin $n {*}$kind($n) m3 [expr {$xedge - 1.0}] [expr {$yp - 0.25}] $xedge [expr {$yp + 0.25}]
 }
 
 # Write it

@@ -53,42 +53,10 @@ array set res {RB 53 RB2 53 ROFF 8.6 RDAMP 2.7}
 # 18% high and lifted the QUAL threshold past 40 mV
 array set segments {RB {5 10.6} RB2 {5 10.6} ROFF {1 8.6}}
 
-# Paint in microns
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc square {layer x y h} {
-    set x [expr {round($x * 200.0) / 200.0}]
-    set y [expr {round($y * 200.0) / 200.0}]
-    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-}
-proc mcon {x y} { square li $x $y 0.085; square mcon $x $y 0.085; square m1 $x $y 0.16 }
-proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via2s {x y} { square m2 $x $y 0.19; square m3 $x $y 0.185; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
-
-# Draw one kit device in its own cell and place its origin at (x, y)
-# Devices are flattened in place, kit cells stay whole: painting the pins' mcon into a
-# flattened kit cell replaces its diffusion contacts
-proc device {gen params x y} {
-    global devices
-    incr devices
-    set name xo_slicer_d$devices
-    load $name -silent
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    load xo_slicer -silent
-    getcell $name child 0 0 parent [u $x] [u $y]
-    flatten -doinplace
-}
+# Load the drawing primitives, flattening each device in place. Kit cells stay whole:
+# painting the pins' mcon into a flattened kit cell replaces its diffusion contacts
+source [file join [file dirname [info script]] paint.tcl]
+set flatten_devices 1
 
 # Place a kit standard cell with its origin at (x, y)
 proc stdcell {name x y} {
@@ -477,7 +445,7 @@ foreach key [array names buses] {
     }
     if {$net eq "VBP" && $block eq "V"} {
         set xa 0
-        pin VBP m2 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]
+        pin VBP input analog m2 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]
         set yvbp $yb
     }
 
@@ -488,7 +456,7 @@ foreach key [array names buses] {
     }
     if {$block eq "S" && $net in {SCLK QUAL PD_A}} {
         set xb $width
-        pin $net m2 [expr {$width - 1.0}] [expr {$yb - 0.25}] $width [expr {$yb + 0.25}]
+        pin $net [expr {$net eq "PD_A" ? "input" : "output"}] signal m2 [expr {$width - 1.0}] [expr {$yb - 0.25}] $width [expr {$yb + 0.25}]
         set ypin($net) $yb
     }
     rect m2 $xa [expr {$yb - 0.16}] $xb [expr {$yb + 0.16}]
@@ -504,7 +472,7 @@ via3 $ltrack(IN) [lindex $span(IN) end]
 lappend span(INQ) [cap CC2 $xcc $ycc2 $ltrack(INQ)]
 via3 $ltrack(INQ) [lindex $span(INQ) end]
 rect m3 [expr {$xcc - 20.43}] [expr {$ycc - 19.7}] [expr {$xcc + 20.43}] [expr {$ycc2 + 19.7}]
-pin XIN m3 0 40.0 1.5 50.0
+pin XIN input analog m3 0 40.0 1.5 50.0
 
 # Draw RB, RB2 and ROFF side by side above CC2, each a group of legs joined end to end
 # on metal1
@@ -612,8 +580,8 @@ rect m1 [expr {$track(VBP) - 0.5}] $vbp_low [expr {$track(VDD) + 0.2}] $vbp_high
 foreach y $span(VDD) {
     if {$y > $vbp_low + 0.3 && $y < $vbp_high - 0.3} { via1 $track(VDD) $y }
 }
-pin VDD m3 0 [expr {$height - 2.0}] $width $height
-pin VSS m3 0 0 $width 2.0
+pin VDD inout power m3 0 [expr {$height - 2.0}] $width $height
+pin VSS inout ground m3 0 0 $width 2.0
 
 # Write the cell
 select top cell

@@ -17,7 +17,7 @@ layout: $(LAYOUT_DIR)/xo_core.gds
 pex: $(CORE_PEX) $(BUILD)/pex/xo_analog_wires.spice lvs
 
 # Draw the core from the kit's device generators
-$(LAYOUT_DIR)/xo_core.gds: layout/xo_core.tcl
+$(LAYOUT_DIR)/xo_core.gds: layout/xo_core.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	@echo "draw xo_core"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/xo_core.tcl > $(@D)/magic.log 2>&1 \

@@ -3,7 +3,7 @@
 layout: $(BUILD)/layout/xo_caps.gds
 
 # Draw the load capacitors from the kit's MIM generator
-$(BUILD)/layout/xo_caps.gds: layout/xo_caps.tcl
+$(BUILD)/layout/xo_caps.gds: layout/xo_caps.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	@echo "draw xo_caps"
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/xo_caps.tcl \

@@ -6,7 +6,7 @@ MACRO_LEAVES := $(LAYOUT_DIR)/xo_core.gds $(LAYOUT_DIR)/xo_caps.gds $(LAYOUT_DIR
 layout: $(LAYOUT_DIR)/xo_analog.gds
 
 # Join the drawn leaves into the analog part
-$(LAYOUT_DIR)/xo_analog.gds: layout/xo_analog.tcl $(MACRO_LEAVES)
+$(LAYOUT_DIR)/xo_analog.gds: layout/xo_analog.tcl layout/paint.tcl $(MACRO_LEAVES)
 	@echo "draw xo_analog"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/xo_analog.tcl > $(@D)/xo_analog.log 2>&1 \
 	  || { cat $(@D)/xo_analog.log; exit 1; }
@@ -30,7 +30,7 @@ QUAL_ROUTED := $(BUILD)/flow/results/sky130hd/xo_qual/base/6_final.gds
 
 layout: $(LAYOUT_DIR)/radiant_quartz.gds
 
-$(LAYOUT_DIR)/radiant_quartz.gds: layout/radiant_quartz.tcl $(LAYOUT_DIR)/xo_analog.gds $(FLOW_DONE)
+$(LAYOUT_DIR)/radiant_quartz.gds: layout/radiant_quartz.tcl layout/paint.tcl $(LAYOUT_DIR)/xo_analog.gds $(FLOW_DONE)
 	@echo "draw radiant_quartz"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/radiant_quartz.tcl > $(@D)/radiant_quartz.log 2>&1 \
 	  || { cat $(@D)/radiant_quartz.log; exit 1; }

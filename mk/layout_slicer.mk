@@ -3,7 +3,7 @@
 layout: $(BUILD)/layout/xo_slicer.gds
 
 # Draw the slicer from the kit's device generators and standard cells
-$(BUILD)/layout/xo_slicer.gds: layout/xo_slicer.tcl
+$(BUILD)/layout/xo_slicer.gds: layout/xo_slicer.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	@echo "draw xo_slicer"
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/xo_slicer.tcl \

@@ -3,7 +3,7 @@
 layout: $(BUILD)/layout/xo_edge_timer.gds
 
 # Draw the timer from the kit's device generators and standard cells
-$(BUILD)/layout/xo_edge_timer.gds: layout/xo_edge_timer.tcl
+$(BUILD)/layout/xo_edge_timer.gds: layout/xo_edge_timer.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	@echo "draw xo_edge_timer"
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/xo_edge_timer.tcl \
