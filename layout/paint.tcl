@@ -42,13 +42,10 @@ proc pin {name direction use layer x1 y1 x2 y2} {
     port $name use $use
 }
 
-# Draw one kit device in its own cell and place its origin at (x, y) in the cell being drawn.
-# A script that paints over its devices' layers afterwards (a metal3 plate over a MIM's
-# bottom plate) keeps them as subcells until it flattens the whole cell. Scripts that keep
-# kit cells whole set flatten_devices, so that each device is flattened in place.
-set flatten_devices 0
+# Draw one kit device in its own cell, place its origin at (x, y) in the cell being drawn,
+# and flatten it there
 proc device {gen params x y} {
-    global devices flatten_devices
+    global devices
     set parent [cellname list window]
     incr devices
     set name ${parent}_dev$devices
@@ -56,5 +53,5 @@ proc device {gen params x y} {
     sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
     load $parent -silent
     getcell $name child 0 0 parent [u $x] [u $y]
-    if {$flatten_devices} { flatten -doinplace }
+    flatten -doinplace
 }

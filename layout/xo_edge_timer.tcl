@@ -7,9 +7,8 @@ snap internal
 set devices 0
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# Load the drawing primitives, flattening each device in place
+# Load the drawing primitives
 source [file join [file dirname [info script]] paint.tcl]
-set flatten_devices 1
 
 # Place a cell with its origin at (x, y)
 proc place {name x y} {

@@ -53,12 +53,12 @@ array set res {RB 53 RB2 53 ROFF 8.6 RDAMP 2.7}
 # 18% high and lifted the QUAL threshold past 40 mV
 array set segments {RB {5 10.6} RB2 {5 10.6} ROFF {1 8.6}}
 
-# Load the drawing primitives, flattening each device in place. Kit cells stay whole:
-# painting the pins' mcon into a flattened kit cell replaces its diffusion contacts
+# Load the drawing primitives
 source [file join [file dirname [info script]] paint.tcl]
-set flatten_devices 1
 
 # Place a kit standard cell with its origin at (x, y)
+# Kit cells stay whole, unlike devices: painting the pins' mcon into a flattened kit cell
+# replaces its diffusion contacts
 proc stdcell {name x y} {
     getcell sky130_fd_sc_hd__$name child 0 0 parent [u $x] [u $y]
 }
