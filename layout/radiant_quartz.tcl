@@ -73,6 +73,9 @@ foreach {net x y} {BOOST 294.0 48.9 PD_A 295.2 55.7 STOP 296.4 57.06 SCLK 297.6 
 }
 rect m3 [expr {$qx + 54.18}] [expr {$qy + 19.23}] [expr {$ax + 364.25}] [expr {$qy + 19.53}]
 
+# Draw each pin 2 um deep at the boundary, as wide as its strap
+set depth 2.0
+
 # Run PD and CLK_OUT down to the bottom edge and READY out to the right edge on metal2,
 # under both rings
 foreach {net direction dx y} {PD input -0.7 34.34 CLK_OUT output -1.5 39.78} {
@@ -80,40 +83,42 @@ foreach {net direction dx y} {PD input -0.7 34.34 CLK_OUT output -1.5 39.78} {
     rect m3 [expr {$x - 0.25}] [expr {$qy + $y - 0.15}] [expr {$qx + 0.8}] [expr {$qy + $y + 0.15}]
     via2 $x [expr {$qy + $y}]
     rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$qy + $y}]
-    pin $net $direction signal m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 1.0
+    pin $net $direction signal m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $depth
 }
 set xready [expr {$qx + 29.67}]
 set yready [expr {$qy + 57.0}]
 rect m2 [expr {$xready - 0.15}] [expr {$qy + 54.5}] [expr {$xready + 0.15}] [expr {$yready + 0.15}]
 rect m2 [expr {$xready - 0.15}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
-pin READY output signal m2 [expr {$width - 1.0}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
+pin READY output signal m2 [expr {$width - $depth}] [expr {$yready - 0.15}] $width [expr {$yready + 0.15}]
 
 # Run IREF down to the bottom edge, stepping to metal2 before the VSS ring
 set xiref [expr {$ax + 201.5}]
 via2 $xiref [expr {$ay - 0.5}]
 rect m3 [expr {$xiref - 0.25}] [expr {$ay - 0.75}] [expr {$xiref + 0.25}] $ay
 rect m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] [expr {$ay - 0.5}]
-pin IREF input analog m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] 1.0
+pin IREF input analog m2 [expr {$xiref - 0.25}] 0 [expr {$xiref + 0.25}] $depth
 
 # Run XIN and XOUT out to the pad edge
 rect m2 0 [expr {$ay + 181.5}] $ax [expr {$ay + 184.0}]
 rect m2 0 [expr {$ay + 177.0}] $ax [expr {$ay + 180.0}]
-pin XIN inout analog m2 0 [expr {$ay + 181.5}] 1.0 [expr {$ay + 184.0}]
-pin XOUT inout analog m2 0 [expr {$ay + 177.0}] 1.0 [expr {$ay + 180.0}]
+pin XIN inout analog m2 0 [expr {$ay + 181.5}] $depth [expr {$ay + 184.0}]
+pin XOUT inout analog m2 0 [expr {$ay + 177.0}] $depth [expr {$ay + 180.0}]
 
 # Bring the supplies to the boundary
-pin VSS inout ground m3 100.0 0 120.0 4.0
+pin VSS inout ground m3 100.0 0 120.0 $depth
 rect m4 200.0 [expr {$height - 9.0}] 220.0 $height
-pin VDD inout power m4 200.0 [expr {$height - 1.0}] 220.0 $height
+pin VDD inout power m4 200.0 [expr {$height - $depth}] 220.0 $height
 
-# Write the macro and its abstract
+# Write the macro and its abstract. With -hide alone, lef write makes each pin the whole
+# strap under its label, so -pinonly keeps each pin to its labelled shape and leaves the
+# rest of every layer under OBS.
 select top cell
 puts "radiant_quartz size [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 set root [pwd]
 cd $out
 save radiant_quartz
 gds write radiant_quartz.gds
-lef write radiant_quartz -hide
+lef write radiant_quartz -hide -pinonly
 cd $root
 puts "wrote $out/radiant_quartz.gds and radiant_quartz.lef"
 quit -noprompt
