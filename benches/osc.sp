@@ -4,11 +4,11 @@ osc: whole macro from power-down release, crystal precharged near the QUAL thres
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice
 .include $ROOT/benches/lib/board.spice
 
-* Precharge the crystal to a twentieth of full swing, which leaves XIN at about half
-* the QUAL threshold once self-bias settles. The tank alone rings for about 1 ms at a
-* Q of 50,000, so a larger precharge qualifies a macro whose amplifier has no gain
-* (a tenth did at ff_hot).
-.param xtal_vpre=100
+* Precharge the crystal to about an eighth of full swing, so that QUAL rises soon
+* after self-bias. The tank alone rings for about 1 ms at a Q of 50,000, so an
+* amplifier with no gain would qualify too: released demands that the swing at the
+* end be at least twice the settled swing, which only the count's own growth gives.
+.param xtal_vpre=250
 
 * supply, macro current read in vmacro
 vsupply vdd 0 {vdd}
@@ -21,7 +21,7 @@ xref vdd iref bench_iref
 xdut vdd_macro 0 iref pd xin xout clk_out ready radiant_quartz_cosim
 xpins xin xout 0 xtal_pins
 xxtal xin xout crystal vpre={xtal_vpre}
-xload clk_out vdd 0 clk_load
+xload clk_out 0 clk_input_load
 
 * power-down released at 1 us through a kit buffer
 vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
@@ -30,7 +30,17 @@ xpdbuf pd_drive 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(clk_out) v(ready) v(vdd) v(xin) i(vmacro) v(xdut.qual)
-tran 0.2n 170u 0 0.5n
+
+* Run to READY, then 16 and about 100 released cycles
+stop when v(ready) > 0.8
+tran 0.2n 150u 0 0.5n
+let t_seen = time[length(time) - 1]
+if t_seen < 149u
+  delete all
+  let t_end = t_seen + 7.5u
+  stop when time > $&t_end
+  resume
+end
 let t_stop = time[length(time) - 1]
 let half = v(vdd)[0] / 2
 let level_low = v(vdd)[0] / 4

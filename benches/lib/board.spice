@@ -32,3 +32,10 @@ cref vdd iref 1p
 xbuf clk vss vss vdd vdd nc sky130_fd_sc_hd__clkbuf_16
 cwire clk vss 100f
 .ends
+
+* CLK_OUT load as capacitance: the clock buffer's input (7.4 fF in the kit's
+* Liberty at tt) and 100 fF of wiring
+.subckt clk_input_load clk vss
+cbuf clk vss 7.4f
+cwire clk vss 100f
+.ends
