@@ -35,8 +35,9 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
-set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
+# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC,
+# and so that X1 runs between VBNC and VBP in the cascode row
+set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB X1 VBP P1 N2 NB XS2 XR XS SB VSSA XIN XOUT}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -266,13 +267,25 @@ foreach n $tracknets {
     incr i
 }
 
+# Gather the mirror rows' VBP gate buses on a metal3 strap inside the n-well, so
+# that only the top one crosses the channel to the track
+set ymirror [expr {68.6 + [row_height $pmos_small] + [row_height $cascode_row]}]
+set vbp_left [lsort -real [lmap key [array names buses VBP,L,*] {lindex [split $key ,] 2}]]
+set ygate_top [lindex $vbp_left end]
+set gathered [lmap yb $vbp_left {expr {$yb > $ymirror ? $yb : [continue]}}]
+set xgather 69.6
+foreach yb $gathered { via2 $xgather $yb }
+rect m3 [expr {$xgather - 0.25}] [expr {[lindex $gathered 0] - 0.25}] [expr {$xgather + 0.25}] [expr {$ygate_top + 0.25}]
+
 # Draw buses and join them to the tracks
 foreach key [array names buses] {
     lassign [split $key ,] net side yb
     set xs [lsort -real $buses($key)]
     set xa [expr {[lindex $xs 0] - 0.25}]
     set xb [expr {[lindex $xs end] + 0.25}]
-    if {[info exists track($net)]} {
+    if {$net eq "VBP" && $side eq "L" && $yb in $gathered && $yb < $ygate_top} {
+        set xb [expr {$xgather + 0.25}]
+    } elseif {[info exists track($net)]} {
         set xt $track($net)
         lappend span($net) $yb
         if {$side eq "L"} {
@@ -289,6 +302,27 @@ foreach key [array names buses] {
     rect m2 $xa [expr {$yb - 0.25}] $xb [expr {$yb + 0.25}]
     if {$net eq "VDD" && $side eq "L"} { via1 71.3 $yb }
     if {$net eq "VSS" && $side eq "R"} { via1 104.9 $yb }
+}
+
+# Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring, so
+# that their area and fringe capacitance goes to VDD and not to the substrate. The
+# plates stop short of the VBN track, since VDD coupled into VBN costs more gsup
+# than VBP's ground coupling that the plate would take.
+set ylow [expr {[lindex $vbp_left 0] - 0.7}]
+set xleft_end [expr {$track(VBN) - 1.8}]
+set xtrack_start [expr {$track(VBPCB) - 0.6}]
+set xtrack_end [expr {$track(N2) + 0.6}]
+rect m1 71.1 $ylow $xleft_end [expr {$ytop - 0.5}]
+rect m1 1.2 [expr {$left_top + 0.85}] 71.6 [expr {$ytop - 0.5}]
+rect m1 $xtrack_start $ylow $xtrack_end [expr {$ytop - 0.5}]
+foreach key [array names buses] {
+    lassign [split $key ,] net side yb
+    if {$net ni {VBP P1} || ($yb in $gathered && $yb < $ygate_top)} continue
+    if {$side eq "L"} {
+        rect m1 $xleft_end [expr {$yb - 0.7}] $xtrack_start [expr {$yb + 0.7}]
+    } else {
+        rect m1 $xtrack_end [expr {$yb - 0.7}] [expr {$xstack + 0.3}] [expr {$yb + 0.7}]
+    }
 }
 
 # Draw XCFL over the resistor and CDLY beside it, on one VSS plate
@@ -372,13 +406,14 @@ rect m5 15.85 [expr {$ytop - 4.65}] $track(VBPC) [expr {$ytop - 2.35}]
 via4 $track(VBPC) [expr {$ytop - 3.5}]
 via3 $track(VBPC) [expr {$ytop - 3.5}]
 lappend span(VBPC) [expr {$ytop - 3.5}]
-rect m4 50.0 [expr {$ybypass + 29.5}] 52.0 [expr {$ybypass + 34.0}]
-via4 51.0 [expr {$ybypass + 33.0}]
-rect m5 49.85 [expr {$ybypass + 33.0}] 52.15 [expr {$ytop - 6.35}]
-rect m5 49.85 [expr {$ytop - 8.65}] $track(VBP) [expr {$ytop - 6.35}]
-via4 $track(VBP) [expr {$ytop - 7.5}]
-via3 $track(VBP) [expr {$ytop - 7.5}]
-lappend span(VBP) [expr {$ytop - 7.5}]
+
+# Join the VBP plate down to the top mirror row's gate bus below it, over the
+# n-well, rather than across the channel on metal5
+set yjoin [expr {$ybypass + 32.25}]
+rect m4 50.0 [expr {$ybypass + 29.5}] 52.0 [expr {$yjoin + 0.25}]
+via3 51.0 $yjoin
+via2 51.0 $yjoin
+rect m2 50.8 $ygate_top 51.2 $yjoin
 
 # Draw tracks, ports and supply straps
 foreach n $tracknets {
