@@ -35,9 +35,8 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC,
-# and so that X1 runs between VBNC and VBP in the cascode row
-set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB X1 VBP P1 N2 NB XS2 XR XS SB VSSA XIN XOUT}
+# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
+set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -243,7 +242,15 @@ rect nwell 0.5 66.3 72.3 [expr {$left_top + 2.1}]
 # Place the NMOS block
 set y 73.6
 set right_end 0
-foreach r $right_rows { row R $xright $y $r; set y [expr {$y + [row_height $r]}] }
+foreach r $right_rows {
+    # Put VBP's bus nearest the cascodes' diffusion with X1 below it, so that no other
+    # bus runs beside VBP and no other drain crosses it
+    set track_order $order
+    if {$r eq $nmos_cascode} { set order [concat [lmap n $order {expr {$n in {X1 VBP} ? [continue] : $n}}] X1 VBP] }
+    row R $xright $y $r
+    set order $track_order
+    set y [expr {$y + [row_height $r]}]
+}
 set right_top $y
 puts "NMOS block rows end at $right_top"
 foreach key [array names buses] { foreach x $buses($key) { if {$x > $right_end} { set right_end $x } } }
@@ -306,23 +313,19 @@ foreach key [array names buses] {
 
 # Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring, so
 # that their area and fringe capacitance goes to VDD and not to the substrate. The
-# plates stop short of the VBN track, since VDD coupled into VBN costs more gsup
-# than VBP's ground coupling that the plate would take.
+# plates leave the VBN track and its neighbours bare, since VDD coupled into VBN
+# costs more gsup than the ground coupling of VBP's few crossings there.
 set ylow [expr {[lindex $vbp_left 0] - 0.7}]
-set xleft_end [expr {$track(VBN) - 1.8}]
-set xtrack_start [expr {$track(VBPCB) - 0.6}]
-set xtrack_end [expr {$track(N2) + 0.6}]
-rect m1 71.1 $ylow $xleft_end [expr {$ytop - 0.5}]
+rect m1 71.1 $ylow [expr {$track(VBN) - 1.8}] [expr {$ytop - 0.5}]
 rect m1 1.2 [expr {$left_top + 0.85}] 71.6 [expr {$ytop - 0.5}]
-rect m1 $xtrack_start $ylow $xtrack_end [expr {$ytop - 0.5}]
-foreach key [array names buses] {
-    lassign [split $key ,] net side yb
-    if {$net ni {VBP P1} || ($yb in $gathered && $yb < $ygate_top)} continue
-    if {$side eq "L"} {
-        rect m1 $xleft_end [expr {$yb - 0.7}] $xtrack_start [expr {$yb + 0.7}]
-    } else {
-        rect m1 $xtrack_end [expr {$yb - 0.7}] [expr {$xstack + 0.3}] [expr {$yb + 0.7}]
-    }
+rect m1 [expr {$track(VBPC) - 0.6}] $ylow [expr {$track(N2) + 0.6}] [expr {$ytop - 0.5}]
+set xtie [expr {($track(P1) + $track(N2)) / 2.0}]
+via1 $xtie [expr {$ytop - 1.0}]
+via2 $xtie [expr {$ytop - 1.0}]
+via3 $xtie [expr {$ytop - 1.0}]
+foreach key [array names buses VBP,R,*] {
+    set yb [lindex [split $key ,] 2]
+    rect m1 [expr {$track(N2) + 0.6}] [expr {$yb - 0.7}] [expr {$xstack + 0.3}] [expr {$yb + 0.7}]
 }
 
 # Draw XCFL over the resistor and CDLY beside it, on one VSS plate

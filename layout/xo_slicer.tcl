@@ -481,10 +481,12 @@ foreach key [array names buses] {
         set yvbp $yb
     }
 
-    # Shield VBP's run to the edge with VDD on metal1, tied to the VDD ring, so that
-    # its wiring couples to VDD rather than to ground
+    # Shield VBP's run to the edge and the VDD row's top with VDD on metal1, tied to
+    # the VDD ring and wide enough to take the fringe, so that VBP couples to VDD
+    # rather than to ground
     if {$net eq "VBP" && $block eq "V"} {
-        rect m1 0.3 [expr {$yb - 0.5}] [expr {$xring1 + 0.5}] [expr {$yb + 0.5}]
+        rect m1 0.3 [expr {$yb - 4.0}] [expr {$xring1 + 0.5}] [expr {$height - 2.5}]
+        rect m1 $xring1 [expr {$ytop(V) - 0.5}] $xring2 [expr {$height - 2.5}]
     }
     if {$block eq "S" && $net in {SCLK QUAL PD_A}} {
         set xb $width
