@@ -48,7 +48,7 @@ load xo_analog_wiring
 
 # Core ports at its top edge, y = 176, after the mirror
 set core_top 176.0
-array set port {XOUT 95.2 XIN 96.4 VSSA 97.6 VBP 107.2 IREF 114.4 BOOST 120.4 PD_A 122.8}
+array set port {XOUT 95.2 XIN 96.4 VSSA 97.6 VBP 108.4 IREF 114.4 BOOST 120.4 PD_A 122.8}
 
 # Channel rows above the core: the rightmost port turns lowest, so no row crosses a port
 set row(PD_A) 177.0

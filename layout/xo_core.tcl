@@ -35,8 +35,9 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
-set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
+# Order buses and tracks so that VDD stays away from VBNC and VBPC, and VBN's track
+# lies next to the NMOS block, where its buses join it without crossing the PMOS nets
+set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VBN VSSA XIN XOUT}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -313,10 +314,9 @@ foreach key [array names buses] {
 
 # Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring, so
 # that their area and fringe capacitance goes to VDD and not to the substrate. The
-# plates leave the VBN track and its neighbours bare, since VDD coupled into VBN
-# costs more gsup than the ground coupling of VBP's few crossings there.
+# plates leave the VBNC track bare, since VDD coupled into VBNC costs gsup too.
 set ylow [expr {[lindex $vbp_left 0] - 0.7}]
-rect m1 71.1 $ylow [expr {$track(VBN) - 1.8}] [expr {$ytop - 0.5}]
+rect m1 71.1 $ylow [expr {$track(IREF) + 0.6}] [expr {$ytop - 0.5}]
 rect m1 1.2 [expr {$left_top + 0.85}] 71.6 [expr {$ytop - 0.5}]
 rect m1 [expr {$track(VBPC) - 0.6}] $ylow [expr {$track(N2) + 0.6}] [expr {$ytop - 0.5}]
 set xtie [expr {($track(P1) + $track(N2)) / 2.0}]
@@ -350,7 +350,10 @@ via3 $track(DLY) 69.5
 lappend span(DLY) 69.5
 
 # Join the filter top plate to the VBN track
-rect m4 [expr {$track(VBN) - 0.3}] [expr {$ymim + 30.5}] [expr {$track(VBN) + 0.3}] 67.0
+set xcfl 96.0
+rect m4 [expr {$xcfl - 0.3}] [expr {$ymim + 30.5}] [expr {$xcfl + 0.3}] 66.1
+rect m4 [expr {$xcfl - 0.3}] 65.5 [expr {$track(VBN) + 0.3}] 66.1
+rect m4 [expr {$track(VBN) - 0.3}] 65.5 [expr {$track(VBN) + 0.3}] 67.0
 via3 $track(VBN) 66.8
 lappend span(VBN) 66.8
 lappend span(VSS) 64.5
