@@ -35,9 +35,11 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Order buses and tracks so that VDD stays away from VBNC and VBPC, and VBN's track
-# lies next to the NMOS block, where its buses join it without crossing the PMOS nets
-set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VBN VSSA XIN XOUT}
+# Order buses and tracks so that the nets that follow VDD (VBPC, VBPCB, VBP, P1, N2,
+# NB) keep to one side of VSS and the grounded bias nets (IREF, VBNC) to the other,
+# and VBN's track lies next to the NMOS block, where its buses join it without
+# crossing the PMOS nets
+set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VBNC VSS VBPC VBPCB VBP P1 N2 NB X1 XS2 XS XR SB VBN VSSA XIN XOUT}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -233,7 +235,14 @@ set xright 106.6
 
 # Place the PMOS block
 set y 68.6
-foreach r $left_rows { row L 3.0 $y $r; set y [expr {$y + [row_height $r]}] }
+foreach r $left_rows {
+    # Put VBNC's bus between DLY and BYP, which sit low, rather than beside VBPC
+    set track_order $order
+    if {$r eq $pmos_small} { set order {VDD PD_A PD_B BOOST BOOST_B DLYB DLY VBNC BYP VBPC VBPCB VBP} }
+    row L 3.0 $y $r
+    set order $track_order
+    set y [expr {$y + [row_height $r]}]
+}
 set left_top $y
 puts "PMOS block rows end at $left_top"
 ring 1.2 67.0 71.6 [expr {$left_top + 1.4}] nsd nsc
