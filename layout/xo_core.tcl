@@ -35,10 +35,9 @@ proc device {gen params x y} {
     getcell $name child 0 0 parent [u $x] [u $y]
 }
 
-# Order buses and tracks so that the nets that follow VDD (VBPC, VBPCB, VBP, P1, N2,
-# NB) keep to one side of VSS and the grounded bias nets (IREF, VBNC) to the other,
-# and VBN's track lies next to the NMOS block, where its buses join it without
-# crossing the PMOS nets
+# Order buses and tracks so that VSS separates the nets that follow VDD (VBPC to NB)
+# from the grounded bias nets (IREF, VBNC), and VBN's track lies beside the NMOS
+# block, where its buses join it without crossing the PMOS nets
 set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VBNC VSS VBPC VBPCB VBP P1 N2 NB X1 XS2 XS XR SB VBN VSSA XIN XOUT}
 proc sorted {nets} {
     global order
@@ -321,9 +320,10 @@ foreach key [array names buses] {
     if {$net eq "VSS" && $side eq "R"} { via1 104.9 $yb }
 }
 
-# Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring, so
-# that their area and fringe capacitance goes to VDD and not to the substrate. The
-# plates leave the VBNC track bare, since VDD coupled into VBNC costs gsup too.
+# Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring and
+# the VDD strap, so that their area and fringe capacitance goes to VDD and not to the
+# substrate. The plates leave the VBNC track bare, since VDD coupled into VBNC costs
+# gsup too.
 set ylow [expr {[lindex $vbp_left 0] - 0.7}]
 rect m1 71.1 $ylow [expr {$track(IREF) + 0.6}] [expr {$ytop - 0.5}]
 rect m1 1.2 [expr {$left_top + 0.85}] 71.6 [expr {$ytop - 0.5}]
