@@ -9,8 +9,10 @@ set devices 0
 # Load the drawing primitives
 source [file join [file dirname [info script]] paint.tcl]
 
-# Order buses and tracks so that VDD and XOUT stay away from VBN, VBNC and VBPC
-set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VSS VBN VBNC VBPC VBPCB VBP P1 N2 NB X1 XS2 XR XS SB VSSA XIN XOUT}
+# Order buses and tracks so that VSS separates the nets that follow VDD (VBPC to NB)
+# from the grounded bias nets (IREF, VBNC), and VBN's track lies beside the NMOS
+# block, where its buses join it without crossing the PMOS nets
+set order {VDD PD_A PD_B BOOST BOOST_B DLY DLYB BYP DS IREF VBNC VSS VBPC VBPCB VBP P1 N2 NB X1 XS2 XS XR SB VBN VSSA XIN XOUT}
 proc sorted {nets} {
     global order
     set keyed {}
@@ -206,7 +208,14 @@ set xright 106.6
 
 # Place the PMOS block
 set y 68.6
-foreach r $left_rows { row L 3.0 $y $r; set y [expr {$y + [row_height $r]}] }
+foreach r $left_rows {
+    # Put VBNC's bus between DLY and BYP, which sit low, rather than beside VBPC
+    set track_order $order
+    if {$r eq $pmos_small} { set order {VDD PD_A PD_B BOOST BOOST_B DLYB DLY VBNC BYP VBPC VBPCB VBP} }
+    row L 3.0 $y $r
+    set order $track_order
+    set y [expr {$y + [row_height $r]}]
+}
 set left_top $y
 puts "PMOS block rows end at $left_top"
 ring 1.2 67.0 71.6 [expr {$left_top + 1.4}] nsd nsc
@@ -216,7 +225,15 @@ rect nwell 0.5 66.3 72.3 [expr {$left_top + 2.1}]
 # Place the NMOS block
 set y 73.6
 set right_end 0
-foreach r $right_rows { row R $xright $y $r; set y [expr {$y + [row_height $r]}] }
+foreach r $right_rows {
+    # Put VBP's bus nearest the cascodes' diffusion with X1 below it, so that no other
+    # bus runs beside VBP and no other drain crosses it
+    set track_order $order
+    if {$r eq $nmos_cascode} { set order [concat [lmap n $order {expr {$n in {X1 VBP} ? [continue] : $n}}] X1 VBP] }
+    row R $xright $y $r
+    set order $track_order
+    set y [expr {$y + [row_height $r]}]
+}
 set right_top $y
 puts "NMOS block rows end at $right_top"
 foreach key [array names buses] { foreach x $buses($key) { if {$x > $right_end} { set right_end $x } } }
@@ -240,13 +257,25 @@ foreach n $tracknets {
     incr i
 }
 
+# Gather the mirror rows' VBP gate buses on a metal3 strap inside the n-well, so
+# that only the top one crosses the channel to the track
+set ymirror [expr {68.6 + [row_height $pmos_small] + [row_height $cascode_row]}]
+set vbp_left [lsort -real [lmap key [array names buses VBP,L,*] {lindex [split $key ,] 2}]]
+set ygate_top [lindex $vbp_left end]
+set gathered [lmap yb $vbp_left {expr {$yb > $ymirror ? $yb : [continue]}}]
+set xgather 69.6
+foreach yb $gathered { via2 $xgather $yb }
+rect m3 [expr {$xgather - 0.25}] [expr {[lindex $gathered 0] - 0.25}] [expr {$xgather + 0.25}] [expr {$ygate_top + 0.25}]
+
 # Draw buses and join them to the tracks
 foreach key [array names buses] {
     lassign [split $key ,] net side yb
     set xs [lsort -real $buses($key)]
     set xa [expr {[lindex $xs 0] - 0.25}]
     set xb [expr {[lindex $xs end] + 0.25}]
-    if {[info exists track($net)]} {
+    if {$net eq "VBP" && $side eq "L" && $yb in $gathered && $yb < $ygate_top} {
+        set xb [expr {$xgather + 0.25}]
+    } elseif {[info exists track($net)]} {
         set xt $track($net)
         lappend span($net) $yb
         if {$side eq "L"} {
@@ -263,6 +292,23 @@ foreach key [array names buses] {
     rect m2 $xa [expr {$yb - 0.25}] $xb [expr {$yb + 0.25}]
     if {$net eq "VDD" && $side eq "L"} { via1 71.3 $yb }
     if {$net eq "VSS" && $side eq "R"} { via1 104.9 $yb }
+}
+
+# Lay VDD on metal1 under VBP, P1 and their crossings, tied to the n-well ring and
+# the VDD strap, so that their area and fringe capacitance goes to VDD and not to the
+# substrate. The plates leave the VBNC track bare, since VDD coupled into VBNC costs
+# gsup too.
+set ylow [expr {[lindex $vbp_left 0] - 0.7}]
+rect m1 71.1 $ylow [expr {$track(IREF) + 0.6}] [expr {$ytop - 0.5}]
+rect m1 1.2 [expr {$left_top + 0.85}] 71.6 [expr {$ytop - 0.5}]
+rect m1 [expr {$track(VBPC) - 0.6}] $ylow [expr {$track(N2) + 0.6}] [expr {$ytop - 0.5}]
+set xtie [expr {($track(P1) + $track(N2)) / 2.0}]
+via1 $xtie [expr {$ytop - 1.0}]
+via2 $xtie [expr {$ytop - 1.0}]
+via3 $xtie [expr {$ytop - 1.0}]
+foreach key [array names buses VBP,R,*] {
+    set yb [lindex [split $key ,] 2]
+    rect m1 [expr {$track(N2) + 0.6}] [expr {$yb - 0.7}] [expr {$xstack + 0.3}] [expr {$yb + 0.7}]
 }
 
 # Draw XCFL over the resistor and CDLY beside it, on one VSS plate
@@ -287,7 +333,10 @@ via3 $track(DLY) 69.5
 lappend span(DLY) 69.5
 
 # Join the filter top plate to the VBN track
-rect m4 [expr {$track(VBN) - 0.3}] [expr {$ymim + 30.5}] [expr {$track(VBN) + 0.3}] 67.0
+set xcfl 96.0
+rect m4 [expr {$xcfl - 0.3}] [expr {$ymim + 30.5}] [expr {$xcfl + 0.3}] 66.1
+rect m4 [expr {$xcfl - 0.3}] 65.5 [expr {$track(VBN) + 0.3}] 66.1
+rect m4 [expr {$track(VBN) - 0.3}] 65.5 [expr {$track(VBN) + 0.3}] 67.0
 via3 $track(VBN) 66.8
 lappend span(VBN) 66.8
 lappend span(VSS) 64.5
@@ -346,13 +395,14 @@ rect m5 15.85 [expr {$ytop - 4.65}] $track(VBPC) [expr {$ytop - 2.35}]
 via4 $track(VBPC) [expr {$ytop - 3.5}]
 via3 $track(VBPC) [expr {$ytop - 3.5}]
 lappend span(VBPC) [expr {$ytop - 3.5}]
-rect m4 50.0 [expr {$ybypass + 29.5}] 52.0 [expr {$ybypass + 34.0}]
-via4 51.0 [expr {$ybypass + 33.0}]
-rect m5 49.85 [expr {$ybypass + 33.0}] 52.15 [expr {$ytop - 6.35}]
-rect m5 49.85 [expr {$ytop - 8.65}] $track(VBP) [expr {$ytop - 6.35}]
-via4 $track(VBP) [expr {$ytop - 7.5}]
-via3 $track(VBP) [expr {$ytop - 7.5}]
-lappend span(VBP) [expr {$ytop - 7.5}]
+
+# Join the VBP plate down to the top mirror row's gate bus below it, over the
+# n-well, rather than across the channel on metal5
+set yjoin [expr {$ybypass + 32.25}]
+rect m4 50.0 [expr {$ybypass + 29.5}] 52.0 [expr {$yjoin + 0.25}]
+via3 51.0 $yjoin
+via2 51.0 $yjoin
+rect m2 50.8 $ygate_top 51.2 $yjoin
 
 # Draw tracks, ports and supply straps
 foreach n $tracknets {
