@@ -28,14 +28,16 @@ without a glitch after 1024 clean edges. Every figure is untrimmed.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, shared with the MCU's logic |
-| IREF | input | 5 uA reference current sunk by the macro |
-| PD | input | power-down, active high, 1.8 V CMOS; must be high while VDD ramps |
-| XIN, XOUT | analog | crystal pins (amplifier gate and drain) |
-| CLK_OUT | output | qualified 16 MHz clock, low while not qualified |
-| READY | output | high while CLK_OUT is released |
+| Pin | LEF direction and use | Edge, layer, shape (um) | Description |
+|---|---|---|---|
+| VDD | INOUT, POWER | top, metal4, 20 x 2 | 1.62 to 1.98 V, shared with the MCU's logic |
+| VSS | INOUT, GROUND | bottom, metal3, 20 x 2 | ground |
+| IREF | INPUT, ANALOG | bottom, metal2, 0.5 x 2 | 5 uA reference current sunk by the macro |
+| PD | INPUT, SIGNAL | bottom, metal2, 0.3 x 2 | power-down, active high, 1.8 V CMOS; must be high while VDD ramps |
+| XIN | INOUT, ANALOG | left, metal2, 2 x 2.5 | crystal pin, amplifier gate |
+| XOUT | INOUT, ANALOG | left, metal2, 2 x 3 | crystal pin, amplifier drain |
+| CLK_OUT | OUTPUT, SIGNAL | bottom, metal2, 0.3 x 2 | qualified 16 MHz clock, low while not qualified |
+| READY | OUTPUT, SIGNAL | right, metal2, 2 x 0.3 | high while CLK_OUT is released |
 
 ## Operation
 
@@ -58,8 +60,10 @@ leaf is drawn by its own Magic script from the kit's device generators: the core
 52.9 x 54.2 um). `layout/xo_analog.tcl` joins them with explicit straps into
 the analog part, and `layout/radiant_quartz.tcl` places that part and the
 qualifier as the OpenROAD flow routed it, inside a VSS ring on metal3 and a VDD
-ring on metal4, and writes the GDS and the LEF (`build/layout/radiant_quartz.lef`,
-pins and obstructions).
+ring on metal4, and writes the GDS and the LEF (`build/layout/radiant_quartz.lef`).
+Every script sources the drawing procedures of `layout/paint.tcl`. Each pin of the
+LEF is a shape 2 um deep on the boundary, as wide as its strap, with its direction
+and use, and every other shape of every metal layer is an obstruction.
 
 XIN and XOUT leave on the left (pad) edge on metal2, crossing the rings under
 VSS metal only. IREF, PD and CLK_OUT leave on the bottom edge and READY on the
