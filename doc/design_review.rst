@@ -91,8 +91,9 @@ Plan review
    * - 11
      - The whole-macro run may exceed its CPU budget.
      - minor
-     - osc gets 60 minutes a corner and is timed on the first cut.
-     - CPU times in the design notes.
+     - The counter runs in Icarus through d_cosim, and the osc deck stops
+       7.5 us after READY (case 9 of the signed-off cut's review).
+     - CPU times of every bench and of the clean-clone run in the design notes.
 
 Second reading
 --------------
@@ -390,3 +391,46 @@ design notes.
        holds either way.
      - The offset sweep in the design notes (drawn macro); rows rneg and
        rneg_mismatch.
+   * - 9
+     - A clean clone's CI took 486 CPU minutes and failed: two osc runs passed
+       their 60-minute time-out. The osc deck ran 170 us, about 500 released
+       cycles, and spent 2,700 to 3,300 time points a microsecond in every
+       phase.
+     - serious
+     - The crystal is precharged so that QUAL rises as self-bias settles, the
+       run stops 7.5 us after READY, and the clkbuf_16 load is its input
+       capacitance. The count is kept whole. The new deck agrees with the old
+       within 0.13% of duty, 0.2% of swing and 0.2% of current at tt and
+       ss_cold, at less than half the CPU time. A dead amplifier now
+       qualifies, and ``released`` still reads 0 because the swing does not
+       grow.
+     - The side-by-side runs and the dead-amplifier runs in the design notes
+       (simulation time); CPU time of the clean-clone run.
+   * - 10
+     - abstol 1e-11, vntol 1e-5 and chgtol 1e-13 on the osc deck put a 1.81 V
+       CLK_OUT pulse before READY in a dead-amplifier run at tt and moved the
+       duty by 0.58% at ss_cold.
+     - serious
+     - The osc deck keeps the default tolerances.
+     - The side-by-side runs in the design notes; ``released`` reads 0 on any
+       CLK_OUT pulse before READY at every corner.
+   * - 11
+     - gsup of the whole extracted analog part read 9.878 uA/V at ss_cold and
+       10.13 uA/V at ss, 1.62 V, 85 C with low resistance and capacitance.
+     - serious
+     - Shorter VBP wiring in the core with its lower gate buses joined inside
+       the n-well, wide VDD plates under VBP in the core, slicer and timer, and
+       VSS between the grounded bias nets and the nets that follow VDD. The
+       whole part reads 6.96 to 8.14 uA/V at the corners and 6.77 to 8.32 uA/V
+       at the crossings.
+     - Row macro_gsup on the whole extracted analog part at every corner;
+       ``benches/macro_crossings.toml`` by hand (design notes, drawn macro).
+   * - 12
+     - The macro's LEF gave no pin a direction or use, and PD, CLK_OUT and XIN
+       were straps of 65 to 110 um, so a placer could not tell the pins from
+       wiring.
+     - minor
+     - Every port carries its class and use, each pin of the LEF is a 2 um
+       deep shape on the boundary, and every other metal shape is an
+       obstruction.
+     - signoff's lef check on the macro; the pin table of the README.

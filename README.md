@@ -186,7 +186,9 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss,
 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). `make
 rneg` and the other single-bench targets take `CORNER=fs TEMP=85` for fs_hot.
 The range crossings outside these corners run by hand with
-`signoff sim benches/crossings.toml BENCH --corner NAME`.
+`signoff sim benches/crossings.toml BENCH --corner NAME`, and on the whole
+extracted analog part with `signoff sim benches/macro_crossings.toml gsup rneg
+--corner NAME`.
 
 ## Layout of the repository
 
@@ -194,7 +196,7 @@ The range crossings outside these corners run by hand with
 |---|---|
 | xschem/ | leaf schematics: xo_bias, xo_amp, xo_boost, xo_caps, xo_slicer, xo_edge_timer |
 | spice/ | hand-written levels above the leaves: xo_core, the analog part xo_analog and the top, radiant_quartz |
-| layout/ | the Magic scripts of the four leaves, the analog part and the macro |
+| layout/ | the Magic scripts of the four leaves, the analog part and the macro, and the drawing procedures that they share (paint.tcl) |
 | rtl/ | the qualifier, xo_qual, in SystemVerilog |
 | model/ | the real-number model of the crystal, slicer and timer, its wake bench, the block runs that give its figures, and the macro's pin-compatible view `radiant_quartz.sv` with its figures at tt |
 | flow/ | the OpenROAD flow script, configuration and constraints for the qualifier |

@@ -357,14 +357,75 @@ couplings carried most of it, each fixed in turn:
 
 The whole extracted analog part now reads 9.88 uA/V at ss_cold and 9.74 uA/V at
 ss_hot, and the leaves with the drawn wiring read 9.60 uA/V at ss_cold
-(`signoff sim` of the final layout, 2026-12-26). The margin on the whole part is
-0.12 uA/V. The core's own VBP has 19.6 fF to VSS, the largest share left, and
-was not redrawn.
+(`signoff sim` of that layout, 2026-12-26). The margin on the whole part was
+0.12 uA/V, and the core's own VBP had 19.6 fF to VSS, which is taken further
+below.
 
 The ripple bench on the whole extracted analog part read a period modulation of
 0.783 ns at ss_cold and 0.531 ns at ss_hot with the final layout, against 1.5 ns
 (`signoff sim benches/macro_long.toml ripple`, 2026-12-26, about 24 CPU minutes
 a corner beside a CI run), and 0.686 and 0.568 ns with the slicer's first cut.
+
+**The whole part kept only 0.12 uA/V of gsup margin, and a range crossing missed
+the limit.** On the whole extracted analog part, gsup read 9.878 uA/V at ss_cold
+and 10.13 uA/V at ss, 1.62 V, 85 C with low resistance and capacitance. Removing
+one coupling capacitor at a time from the whole part's netlist with `alter` gave
+the cost of each fF:
+
+| Coupling | gsup per fF (uA/V) |
+|---|---|
+| VBP to VBN | 0.13 |
+| VBN to VDD, or to a net that follows VDD (VBPC, P1, NB, N2, VBPCB, XS, PD_B) | 0.08 |
+| VBP to VSS, or to a net held near VSS (VBNC, PD_A, IREF, BOOST, SCLK) | 0.05 to 0.07 |
+| XIN to VDD | 0.025 to 0.033 |
+| VBPC to VBNC | 0.027 |
+| VBP to VDD | about 0 |
+
+A VDD plate beside VBP adds nothing, so no bypass was added, and a narrow VDD
+strip under a bus does little: in Magic's extraction a fixed share of each
+metal edge's fringe goes to the substrate whatever lies below it (a 70 um
+metal2 wire over a wide n-well kept 1.16 fF to VSS with 8 um of metal1 around
+it). What counts is how long the VBP wiring is. The core now joins its four
+lower mirror gate buses on a metal3 strap inside the n-well, so only one bus
+crosses the channel, lays wide VDD plates on metal1 over the left channel, above
+the PMOS block and under the VBP and P1 tracks, puts VSS between the grounded
+bias nets (IREF, VBNC) and the nets that follow VDD, and moves VBN's track
+beside the NMOS block so that its buses cross no PMOS bias net. The slicer's
+and the timer's VBP runs got wide VDD plates below them. VBP to VSS fell from
+19.55 to 7.59 fF in the core and from 33.1 to 16.4 fF on the whole part, and
+VBPC to VBNC from 13.2 to 1.3 fF. XIN gained 0.25 fF and XOUT 2.4 fF in all,
+and VBN's buses now cross the XIN track with 5.8 fF, about 3e-4 of the swing
+against VBN's filter capacitor.
+
+| Corner or crossing | Whole part, before (uA/V) | after (uA/V) |
+|---|---|---|
+| tt | 9.067 | 7.296 |
+| ss_hot | 9.744 | 7.976 |
+| ss_cold | 9.878 | 8.142 |
+| ff_hot | 8.749 | 6.962 |
+| fs_hot | 9.565 | 7.814 |
+| ss, 1.98 V, -40 C | 9.083 | 7.328 |
+| ff, 1.62 V, 85 C | 9.344 | 7.572 |
+| ff, 1.98 V, -40 C | 8.852 | 7.067 |
+| sf, 1.62 V, 85 C | 9.204 | 7.467 |
+| sf, 1.62 V, -40 C | 9.639 | 7.914 |
+| fs, 1.62 V, -40 C | 9.457 | 7.709 |
+| ss, 1.62 V, 85 C, low R and C | 10.132 | 8.321 |
+| ff, 1.98 V, 85 C, high R and C | 8.515 | 6.773 |
+
+The corners come from `signoff sim signoff/radiant-quartz-macro.toml gsup` and
+the crossings from `signoff sim benches/macro_crossings.toml gsup`, which runs
+the whole part's gsup and rneg decks at the eight crossings, on 2026-12-26. The
+macro's rneg moved by less than 0.1 ohm at every corner and crossing (424.49 ohm
+at ss_hot), and the core's rows on the leaves with the drawn wiring still hold
+(gsup 6.72 to 7.90 uA/V, rneg 424.44 ohm at ss_hot). The slicer's QUAL threshold
+over 20 samples at tt read 25.98 to 32.42 mV and the timer's time-out 0.426 to
+0.812 us. The ripple bench on the whole part at ss_cold read 0.766 ns of period
+modulation, against 0.783 ns before (`signoff sim benches/macro_long.toml ripple
+--corner ss_cold`, 712 CPU seconds). The couplings left are VBPC to VSS (12.6 fF,
+about 0.14 uA/V), VBP to VBNC inside the cascode device (3.0 fF, 0.20 uA/V), the
+slicer's VBP to its rail nodes (about 5 fF, 0.25 uA/V) and the 161 um VBP run of
+the wiring up to the slicer.
 
 **The missing-edge timer's time-out grew by 20 to 25% once drawn.** Its wiring
 adds about 9 fF on TH and 11.5 fF on TL, which took the time-out to 0.94 us at
