@@ -3,6 +3,7 @@ Slicer duty at the release swing and swing qualifier, short for mismatch samples
 .param vcm=0.75
 .param amp_start=0.06 amp_end=0.06
 .param t_release=0.2u t_on=0.4u t_ramp=1u t_stop=1
+.param t_hold_on=1 t_hold=4.8u sample=0 pace_swing=0
 .param freq=16e6 rsource=1k cpin=18p
 .param drive_gain={sqrt(1 + (2*3.14159265*freq*rsource*cpin)**2)}
 
@@ -26,9 +27,18 @@ vpdin pdin 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
 xpdbuf pdin vss vss vddb vddb pd_a sky130_fd_sc_hd__buf_2
 xpdinv pd_a vss vss vddb vddb pd_b sky130_fd_sc_hd__inv_1
 
-* crystal pin drive, source scaled so that XIN sees amp
+* Swing at XIN, and in the threshold run twice the ramp's swing at QUAL's last rise
+* The sample follows the ramp while QUAL is low and stops when QUAL rises, so it
+* holds the swing of the last rise, which the threshold figure takes.
 vamp amp 0 pwl(0 0 {t_on} 0 {t_on + 10n} {amp_start} {t_on + t_ramp} {amp_end} {t_stop} {amp_end} {t_stop + 10n} 0)
-bdrive xs 0 v = {vcm} + {drive_gain}*v(amp)*sin(2*3.14159265*{freq}*time)
+bsample held 0 i = ({sample} > 0 && time > {t_on} && time < {t_on + t_ramp} && v(qual) < {vdd/2})
++ ? 1m*(v(held) - v(amp)) : 0
+chold held 0 1p
+rheld held 0 1e12
+vgate hold_gate 0 pwl(0 0 {t_hold_on} 0 {t_hold_on + 10n} 1 {t_hold_on + t_hold} 1 {t_hold_on + t_hold + 10n} 0)
+
+* crystal pin drive, source scaled so that XIN sees the swing
+bdrive xs 0 v = {vcm} + {drive_gain}*(v(amp) + 2*v(held)*v(hold_gate))*sin(2*3.14159265*{freq}*time)
 rsource xs xin {rsource}
 cpin xin 0 {cpin}
 
@@ -39,14 +49,30 @@ xgate sclk vddb vss vss vddb vddb gclk sky130_fd_sc_hd__dlclkp_1
 cgclk gclk 0 5f
 cqual qual 0 10f
 
+* QUAL within the ramp alone, for its last rise there
+bqramp qual_ramp 0 v = {sample} > 0 && time < {t_on + t_ramp} ? v(qual) : 0
+
+* Pace the solver through the ramp
+* ngspice takes one step cap a run, and the threshold needs steps of about 2 ns on the
+* ramp while the waits around it need none. Two sines in quadrature on dummy
+* capacitors hold the truncation limit near that step over the ramp alone.
+bpace pace_phase 0 v = (time > {t_on} && time < {t_on + t_ramp}) ? 2*3.14159265*{pace_swing}*(time - {t_on}) : 0
+bpace_sin pace_sin 0 v = sin(v(pace_phase))
+bpace_cos pace_cos 0 v = 1 - cos(v(pace_phase))
+cpace_sin pace_sin 0 1p
+cpace_cos pace_cos 0 1p
+
 .control
-save v(sclk) v(qual) v(xin) v(vdds) v(xdut.hold)
+save v(sclk) v(qual) v(xin) v(vdds) v(xdut.hold) v(xdut.chg) v(qual_ramp)
 let period = 62.5e-9
 let tstep = 0.05e-9
 
 * Run three times the least QUAL threshold, the swing at release
+* The tight truncation tolerance places the SCLK edges to about 0.1% of duty with
+* 2 ns steps between them, where a step cap alone needs 0.25 ns throughout.
 echo "slicer_match: 60 mV swing"
-tran 0.05n 3u 0 0.25n
+option trtol=1
+tran 0.05n 3u 0 2n
 linearize v(sclk) v(xin) v(vdds)
 let vsup = v(vdds)[0]
 let dmin = 1e3
@@ -97,22 +123,29 @@ let xscale = xamp/0.06
 set xin_scale = "$&xscale"
 destroy all
 
-* Ramp the swing from 18 to 42 mV to find the qualifier threshold
+* Ramp the swing from 18 to 42 mV to find the qualifier threshold, then hold twice
+* the threshold from 12.8 us for 4.8 us and stop it
 * The swing starts after the qualifier's power-up blanking (up to about 4 us under
 * mismatch), because a swing already on at the blanking's end would read that
-* moment's amplitude as the threshold.
-echo "slicer_match: swing ramp 18 to 42 mV"
+* moment's amplitude as the threshold. The hold starts 2 us after the ramp, once
+* QUAL's detector has recharged, and at the ramp's phase of the 16 MHz drive, which
+* sets QUAL's rise time.
+echo "slicer_match: swing ramp 18 to 42 mV, then twice the threshold"
 alterparam amp_start=0.018
 alterparam amp_end=0.042
 alterparam t_on=4.8u
 alterparam t_ramp=6u
+alterparam t_stop=10.8u
+alterparam t_hold_on=12.8u
+alterparam sample=1
+alterparam pace_swing=55meg
 reset
-tran 0.2n 10.8u 0 1n
+tran 0.2n 19.7u 0 10n
 let vhalf = v(vdds)[0]/2
 let hold_rise_s = 1
 meas tran hold_rise_s when v(xdut.hold)=vhalf rise=1
 let qual_rise_s = -1
-meas tran qual_rise_s when v(qual)=vhalf rise=last
+meas tran qual_rise_s when v(qual_ramp)=vhalf rise=last
 let qual_first_rise_s = -1
 meas tran qual_first_rise_s when v(qual)=vhalf rise=1
 set threshold_mv = -1
@@ -127,41 +160,34 @@ else
   end
 end
 echo "qual_threshold_mv = $threshold_mv"
-destroy all
 
-* Hold twice the threshold for 4 us, then stop the swing
-echo "slicer_match: hold at twice the threshold, then stop"
-let hold = 2e-3*$threshold_mv/$xin_scale
-if hold < 0
-  let hold = 0.08
-end
-alterparam amp_start=$&hold
-alterparam amp_end=$&hold
-alterparam t_on=4.8u
-alterparam t_ramp=0.1u
-alterparam t_stop=9.6u
-reset
-tran 0.2n 11.7u 0 1n
-let vhalf = v(vdds)[0]/2
+* QUAL held through the hold's last 4 us, its rise and its drop
+let chg_hold_v = 0
+meas tran chg_hold_v find v(xdut.chg) at=12.8e-6
 let qual_hold_min_v = -1
-meas tran qual_hold_min_v min v(qual) from=5.6e-6 to=9.6e-6
-if qual_hold_min_v > vhalf
-  echo "qual_held = 1"
-else
+meas tran qual_hold_min_v min v(qual) from=13.6e-6 to=17.6e-6
+if chg_hold_v < 0.95*v(vdds)[0]
+  echo "slicer_match: QUAL's detector has not recharged when the hold starts"
   echo "qual_held = 0"
+else
+  if qual_hold_min_v > vhalf
+    echo "qual_held = 1"
+  else
+    echo "qual_held = 0"
+  end
 end
 let qual_fall_s = -1
-meas tran qual_fall_s when v(qual)=vhalf fall=1 td=9.6e-6
+meas tran qual_fall_s when v(qual)=vhalf fall=1 td=17.6e-6
 let qual_on_s = -1
-meas tran qual_on_s when v(qual)=vhalf rise=1 td=4.8e-6
-if qual_on_s > 4.8e-6
-  let rise = 1e6*(qual_on_s - 4.8e-6)
+meas tran qual_on_s when v(qual)=vhalf rise=1 td=12.8e-6
+if qual_on_s > 12.8e-6
+  let rise = 1e6*(qual_on_s - 12.8e-6)
   echo "qual_rise_us = $&rise"
 else
   echo "qual_rise_us = 1e3"
 end
-if qual_fall_s > 9.6e-6
-  let drop = 1e6*(qual_fall_s - 9.6e-6)
+if qual_fall_s > 17.6e-6
+  let drop = 1e6*(qual_fall_s - 17.6e-6)
   echo "qual_drop_us = $&drop"
 else
   echo "qual_drop_us = 1e3"
