@@ -37,7 +37,11 @@ xboostbuf ctl_low 0 0 vdd vdd boost sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(clk_out) v(xin) v(vdd)
-tran 0.1n 16u 0 0.25n
+
+* Run 2 us to settle and the 200 cycles, with two cycles to spare
+* Keep the 0.25 ns step cap: the slicer's edges carry numerical jitter that grows with
+* the step and enters the period's peak to peak.
+tran 0.1n 14.7u 0 0.25n
 let half = mean(v(vdd)) / 2
 
 * rising edges of 200 whole cycles from 2 us on
