@@ -3,7 +3,7 @@ Slicer duty at the release swing and swing qualifier, short for mismatch samples
 .param vcm=0.75
 .param amp_start=0.06 amp_end=0.06
 .param t_release=0.2u t_on=0.4u t_ramp=1u t_stop=1
-.param t_hold_on=1 t_hold=4.8u sample=0 pace_swing=0
+.param t_hold_on=1 t_hold=4.8u t_onset=0.3u sample=0 pace_swing=0 pace_onset=0
 .param freq=16e6 rsource=1k cpin=18p
 .param drive_gain={sqrt(1 + (2*3.14159265*freq*rsource*cpin)**2)}
 
@@ -52,11 +52,13 @@ cqual qual 0 10f
 * QUAL within the ramp alone, for its last rise there
 bqramp qual_ramp 0 v = {sample} > 0 && time < {t_on + t_ramp} ? v(qual) : 0
 
-* Pace the solver through the ramp
-* ngspice takes one step cap a run, and the threshold needs steps of about 2 ns on the
-* ramp while the waits around it need none. Two sines in quadrature on dummy
-* capacitors hold the truncation limit near that step over the ramp alone.
-bpace pace_phase 0 v = (time > {t_on} && time < {t_on + t_ramp}) ? 2*3.14159265*{pace_swing}*(time - {t_on}) : 0
+* Pace the solver through the ramp and the hold's first cycles
+* ngspice takes one step cap a run, while the threshold needs steps of about 2 ns on
+* the ramp, QUAL's rise about 1 ns at the hold's start, and the waits none. Two sines
+* in quadrature on dummy capacitors hold the truncation limit near those steps in
+* those windows alone, each a whole number of their cycles.
+bpace pace_phase 0 v = (time > {t_on} && time < {t_on + t_ramp}) ? 2*3.14159265*{pace_swing}*(time - {t_on})
++ : (time > {t_hold_on} && time < {t_hold_on + t_onset}) ? 2*3.14159265*{pace_onset}*(time - {t_hold_on}) : 0
 bpace_sin pace_sin 0 v = sin(v(pace_phase))
 bpace_cos pace_cos 0 v = 1 - cos(v(pace_phase))
 cpace_sin pace_sin 0 1p
@@ -139,6 +141,7 @@ alterparam t_stop=10.8u
 alterparam t_hold_on=12.8u
 alterparam sample=1
 alterparam pace_swing=55meg
+alterparam pace_onset=160meg
 reset
 tran 0.2n 19.7u 0 10n
 let vhalf = v(vdds)[0]/2
