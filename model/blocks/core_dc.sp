@@ -18,7 +18,6 @@ vboost boost vss {boost_level}
 
 * Biases from 0.28 V below the self-biased point to 0.08 V above it
 vsupply vdd 0 {vdd}
-vsweep u 0 0
 xlow0 vdd 0 u core_dc_fixture bias={vop-0.28} boost_level=0
 xlow1 vdd 0 u core_dc_fixture bias={vop-0.24} boost_level=0
 xlow2 vdd 0 u core_dc_fixture bias={vop-0.20} boost_level=0
@@ -40,11 +39,29 @@ xhigh7 vdd 0 u core_dc_fixture bias={vop+0.00} boost_level={vdd}
 xhigh8 vdd 0 u core_dc_fixture bias={vop+0.04} boost_level={vdd}
 xhigh9 vdd 0 u core_dc_fixture bias={vop+0.08} boost_level={vdd}
 
+* Ramp the swing from -0.9 to 0.9 V in a transient, 20 mV every 10 us
+* A DC sweep needed gmin stepping at every point, while each time step starts from
+* the last. Every grid point is a corner of the ramp, so a time point falls on it,
+* and the ramp is slow enough that the capacitive current stays below 1 uA.
+vsweep u 0 pwl(0u -0.90 10u -0.88 20u -0.86 30u -0.84 40u -0.82 50u -0.80 60u -0.78 70u -0.76
++ 80u -0.74 90u -0.72 100u -0.70 110u -0.68 120u -0.66 130u -0.64 140u -0.62 150u -0.60
++ 160u -0.58 170u -0.56 180u -0.54 190u -0.52 200u -0.50 210u -0.48 220u -0.46 230u -0.44
++ 240u -0.42 250u -0.40 260u -0.38 270u -0.36 280u -0.34 290u -0.32 300u -0.30 310u -0.28
++ 320u -0.26 330u -0.24 340u -0.22 350u -0.20 360u -0.18 370u -0.16 380u -0.14 390u -0.12
++ 400u -0.10 410u -0.08 420u -0.06 430u -0.04 440u -0.02 450u 0.00 460u 0.02 470u 0.04
++ 480u 0.06 490u 0.08 500u 0.10 510u 0.12 520u 0.14 530u 0.16 540u 0.18 550u 0.20
++ 560u 0.22 570u 0.24 580u 0.26 590u 0.28 600u 0.30 610u 0.32 620u 0.34 630u 0.36
++ 640u 0.38 650u 0.40 660u 0.42 670u 0.44 680u 0.46 690u 0.48 700u 0.50 710u 0.52
++ 720u 0.54 730u 0.56 740u 0.58 750u 0.60 760u 0.62 770u 0.64 780u 0.66 790u 0.68
++ 800u 0.70 810u 0.72 820u 0.74 830u 0.76 840u 0.78 850u 0.80 860u 0.82 870u 0.84
++ 880u 0.86 890u 0.88 900u 0.90)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vsweep -0.9 0.9 0.02
+tran 10u 900u 0 10u
+linearize
 let x_low_0 = v(xlow0.xin)
 let i_low_0 = v.xlow0.vsense#branch
 let x_low_1 = v(xlow1.xin)

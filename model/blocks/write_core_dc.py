@@ -7,6 +7,10 @@
 import os
 
 OFFSETS = [-0.28, -0.24, -0.20, -0.16, -0.12, -0.08, -0.04, 0.0, 0.04, 0.08]
+SWING_FROM_V = -0.9
+SWING_STEPS = 90
+SWING_STEP_V = 0.02
+STEP_US = 10
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 HEAD = """core_dc: pin current of the core along the Pierce swing, boost low and high
@@ -29,8 +33,20 @@ vboost boost vss {boost_level}
 
 * Biases from 0.28 V below the self-biased point to 0.08 V above it
 vsupply vdd 0 {vdd}
-vsweep u 0 0
 """
+
+SWEEP = """
+* Ramp the swing from -0.9 to 0.9 V in a transient, 20 mV every 10 us
+* A DC sweep needed gmin stepping at every point, while each time step starts from
+* the last. Every grid point is a corner of the ramp, so a time point falls on it,
+* and the ramp is slow enough that the capacitive current stays below 1 uA.
+"""
+
+
+def sweep_source():
+    corners = [f"{k * STEP_US}u {SWING_FROM_V + SWING_STEP_V * k:.2f}" for k in range(SWING_STEPS + 1)]
+    rows = [" ".join(corners[k:k + 8]) for k in range(0, len(corners), 8)]
+    return "vsweep u 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def deck():
@@ -40,8 +56,9 @@ def deck():
         for k, offset in enumerate(OFFSETS):
             lines.append(f"x{level}{k} vdd 0 u core_dc_fixture bias={{vop{offset:+.2f}}} "
                          f"boost_level={boost}")
+    lines += SWEEP.rstrip("\n").split("\n") + [sweep_source()]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "dc vsweep -0.9 0.9 0.02"]
+              f"tran {STEP_US}u {SWING_STEPS * STEP_US}u 0 {STEP_US}u", "linearize"]
     names = []
     for level, _ in levels:
         for k in range(len(OFFSETS)):
