@@ -5,8 +5,10 @@ import cmath
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -106,6 +108,11 @@ def compose_deck(template, header, netlist, params=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(name, deck, work_dir):
     # Run one deck in batch mode and return what it printed
     deck_path = os.path.join(work_dir, f"{name}.sp")
@@ -113,8 +120,12 @@ def run_ngspice(name, deck, work_dir):
     with open(deck_path, "w") as handle:
         handle.write(deck)
     log(f"{name}: running ngspice")
+    start_cpu = child_cpu_seconds()
+    start_wall = time.monotonic()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work_dir,
                             capture_output=True, text=True)
+    log(f"{name}: {child_cpu_seconds() - start_cpu:.1f} s of CPU, "
+        f"{time.monotonic() - start_wall:.1f} s of wall time")
     text = result.stdout + result.stderr
     with open(log_path, "w") as handle:
         handle.write(text)

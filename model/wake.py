@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from blocks import (ROOT, BlockError, compose_deck, crystal, knee_amplitude,
+from blocks import (ROOT, BlockError, child_cpu_seconds, compose_deck, crystal, knee_amplitude,
                     log, one_figure, read_figures, read_table, run_ngspice, swing_grid, two_port)
 
 MODEL = os.path.join(ROOT, "model")
@@ -141,7 +141,9 @@ def run_model(env, args, names):
     if result.returncode != 0:
         raise BlockError(f"iverilog failed\n{result.stdout}{result.stderr}")
     log("running the model")
+    start_cpu = child_cpu_seconds()
     result = subprocess.run(["vvp", "-n", image] + args, cwd=work, capture_output=True, text=True)
+    log(f"model: {child_cpu_seconds() - start_cpu:.1f} s of CPU")
     with open(os.path.join(work, "wake.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -190,3 +191,51 @@ def test_crystal_from_the_board(tmp_path):
     broken = write(tmp_path / "board.spice", ".subckt crystal xin xout\nrm xin m1 60\n.ends\n")
     with pytest.raises(blocks.BlockError):
         blocks.crystal(broken)
+
+
+def core_dc_writer():
+    sys.path.insert(0, os.path.join(blocks.ROOT, "model", "blocks"))
+    import write_core_dc
+    return write_core_dc
+
+
+def ramp_corners(deck):
+    # Read the swing ramp's corners back from the written deck
+    text = deck.split("vsweep u 0 pwl(", 1)[1].split(")", 1)[0]
+    words = text.replace("\n+", " ").split()
+    times = [blocks.spice_number(word) for word in words[0::2]]
+    swings = [float(word) for word in words[1::2]]
+    return times, swings
+
+
+def test_core_dc_ramp_lands_on_the_swing_grid():
+    print("core_dc ramp: 91 corners from -0.9 to 0.9 V, 20 mV every 10 us")
+    deck = core_dc_writer().deck()
+    times, swings = ramp_corners(deck)
+    assert len(times) == len(swings) == 91
+    assert swings[0] == pytest.approx(-0.9)
+    assert swings[-1] == pytest.approx(0.9)
+    for k in range(1, 91):
+        assert times[k] - times[k - 1] == pytest.approx(10e-6)
+        assert swings[k] - swings[k - 1] == pytest.approx(0.02)
+
+    # The transient's output step must be the ramp's, so that linearize reads the corners
+    assert "tran 10u 900u 0 10u" in deck.splitlines()
+    assert "linearize" in deck.splitlines()
+
+
+def test_core_dc_deck_on_disk_is_the_written_one():
+    print("core_dc.sp matches its writer")
+    writer = core_dc_writer()
+    with open(os.path.join(writer.HERE, "core_dc.sp")) as handle:
+        assert handle.read() == writer.deck()
+
+
+def test_child_cpu_time_counts_a_child(tmp_path):
+    # A child that burns 0.4 s of its own CPU time must add about that much
+    print("CPU time of a finished child")
+    script = write(tmp_path / "burn.py", "import time\nwhile time.process_time() < 0.4:\n    pass\n")
+    before = blocks.child_cpu_seconds()
+    subprocess.run([sys.executable, script], check=True)
+    spent = blocks.child_cpu_seconds() - before
+    assert 0.4 <= spent < 0.7
