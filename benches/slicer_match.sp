@@ -126,24 +126,28 @@ set xin_scale = "$&xscale"
 destroy all
 
 * Ramp the swing from 18 to 42 mV to find the qualifier threshold, then hold twice
-* the threshold from 12.8 us for 4.8 us and stop it
+* the threshold from 16.8 us for 4.8 us and stop it
 * The swing starts after the qualifier's power-up blanking (up to about 4 us under
 * mismatch), because a swing already on at the blanking's end would read that
-* moment's amplitude as the threshold. The hold starts 2 us after the ramp, once
-* QUAL's detector has recharged, and at the ramp's phase of the 16 MHz drive, which
-* sets QUAL's rise time.
+* moment's amplitude as the threshold. The hold starts 6 us after the ramp, so that
+* QUAL's detector has recharged after a drop of up to 2 us (2.7 us after a 1.1 us
+* drop at ss_hot), and at the ramp's phase of the 16 MHz drive, which sets QUAL's
+* rise time.
 echo "slicer_match: swing ramp 18 to 42 mV, then twice the threshold"
 alterparam amp_start=0.018
 alterparam amp_end=0.042
 alterparam t_on=4.8u
 alterparam t_ramp=6u
 alterparam t_stop=10.8u
-alterparam t_hold_on=12.8u
+alterparam t_hold_on=16.8u
 alterparam sample=1
 alterparam pace_swing=55meg
 alterparam pace_onset=160meg
 reset
-tran 0.2n 19.7u 0 10n
+
+* Factor with KLU, which takes about a sixth less time here than Sparse
+option klu
+tran 0.2n 23.7u 0 20n
 let vhalf = v(vdds)[0]/2
 let hold_rise_s = 1
 meas tran hold_rise_s when v(xdut.hold)=vhalf rise=1
@@ -164,12 +168,12 @@ else
 end
 echo "qual_threshold_mv = $threshold_mv"
 
-* QUAL held through the hold's last 4 us, its rise and its drop
+* Judge QUAL over the hold's last 4 us, and take its rise and its drop
 let chg_hold_v = 0
-meas tran chg_hold_v find v(xdut.chg) at=12.8e-6
+meas tran chg_hold_v find v(xdut.chg) at=16.8e-6
 let qual_hold_min_v = -1
-meas tran qual_hold_min_v min v(qual) from=13.6e-6 to=17.6e-6
-if chg_hold_v < 0.95*v(vdds)[0]
+meas tran qual_hold_min_v min v(qual) from=17.6e-6 to=21.6e-6
+if chg_hold_v < 0.99*v(vdds)[0]
   echo "slicer_match: QUAL's detector has not recharged when the hold starts"
   echo "qual_held = 0"
 else
@@ -180,17 +184,17 @@ else
   end
 end
 let qual_fall_s = -1
-meas tran qual_fall_s when v(qual)=vhalf fall=1 td=17.6e-6
+meas tran qual_fall_s when v(qual)=vhalf fall=1 td=21.6e-6
 let qual_on_s = -1
-meas tran qual_on_s when v(qual)=vhalf rise=1 td=12.8e-6
-if qual_on_s > 12.8e-6
-  let rise = 1e6*(qual_on_s - 12.8e-6)
+meas tran qual_on_s when v(qual)=vhalf rise=1 td=16.8e-6
+if qual_on_s > 16.8e-6
+  let rise = 1e6*(qual_on_s - 16.8e-6)
   echo "qual_rise_us = $&rise"
 else
   echo "qual_rise_us = 1e3"
 end
-if qual_fall_s > 17.6e-6
-  let drop = 1e6*(qual_fall_s - 17.6e-6)
+if qual_fall_s > 21.6e-6
+  let drop = 1e6*(qual_fall_s - 21.6e-6)
   echo "qual_drop_us = $&drop"
 else
   echo "qual_drop_us = 1e3"
