@@ -177,16 +177,6 @@ foreach key [array names buses] {
     }
 }
 
-# Lay VDD on metal1 under VBP's gate bus past the n-well and under the guarded
-# tracks, tied to the PMOS tap's VDD wire, so that VBP couples to VDD and not to
-# the substrate
-set yvbp [lindex [split [lindex [array names buses VBP,*] 0] ,] 2]
-set yvdd [expr {$ypmos + 0.5}]
-rect m1 [expr {$pmos_end + 0.4}] [expr {$yvbp - 0.45}] [expr {$track(VDDG) + 0.25}] [expr {$yvbp + 0.7}]
-rect m1 [expr {$track(VDD) - 0.25}] 0.1 [expr {$track(VDDG) + 0.25}] [expr {$yvbp + 0.7}]
-via1 [expr {$track(VDD) - 0.6}] $yvdd
-rect m1 [expr {$track(VDD) - 0.76}] [expr {$yvdd - 0.16}] [expr {$track(VDD) - 0.25}] [expr {$yvdd + 0.16}]
-
 # Place the TH inverter and both timing capacitors above the PMOS row
 set yband [expr {$pmos_top + 1.0}]
 set cells {}
