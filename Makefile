@@ -57,7 +57,7 @@ rneg gsup stab startup ipd hand: check-corner build
 # The whole macro prints nothing until its run ends
 osc: check-corner build
 	@name=$$($(corner)) && \
-	  echo "osc at $$name: 170 us of the whole macro, about 17 CPU minutes on one idle core;" && \
+	  echo "osc at $$name: the whole macro to READY and 7.5 us after, 10 CPU minutes at tt on one idle core;" && \
 	  echo "its log grows in build/signoff/radiant-quartz.sim.osc/spec/osc/$$name/run.log" && \
 	  signoff sim $(CONFIG) osc --corner $$name
 

@@ -323,11 +323,12 @@ landed first cut, at the new fs_hot corner and under mismatch.
      - The osc bench could not tell a working amplifier from a dead one,
        because the crystal started at full swing and rings for about 1 ms.
      - serious
-     - The crystal starts at a twentieth of that swing, and ``released`` needs
-       the XIN swing to double between self-bias and the end. Duty is read
-       over the first 16 released cycles and the later ones.
-     - osc bench at every corner. A scratch copy with M1 and M1B off read
-       released = 0 at tt.
+     - ``released`` needs the XIN swing to double between self-bias and the
+       end. The crystal starts at an eighth of full swing (a twentieth before
+       the run was shortened). Duty is read over the first 16 released cycles
+       and the later ones.
+     - osc bench at every corner. Scratch copies with M1 and M1B off read
+       released = 0 at tt and ff_hot with the eighth.
    * - 4
      - CLK_OUT carried a 0.3 ns runt 34 us before READY at tt, from a clock
        gate latch that flipped within one time step.
@@ -419,9 +420,9 @@ design notes.
        10.13 uA/V at ss, 1.62 V, 85 C with low resistance and capacitance.
      - serious
      - Shorter VBP wiring in the core with its lower gate buses joined inside
-       the n-well, wide VDD plates under VBP in the core, slicer and timer, and
+       the n-well, wide VDD plates under VBP in the core and the slicer, and
        VSS between the grounded bias nets and the nets that follow VDD. The
-       whole part reads 6.96 to 8.14 uA/V at the corners and 6.77 to 8.32 uA/V
+       whole part reads 6.99 to 8.17 uA/V at the corners and 6.81 to 8.35 uA/V
        at the crossings.
      - Row macro_gsup on the whole extracted analog part at every corner;
        ``benches/macro_crossings.toml`` by hand (design notes, drawn macro).

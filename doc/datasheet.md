@@ -10,14 +10,19 @@ XIN sine, and a qualifier releases CLK_OUT without a glitch. Nothing is trimmed.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, shared with the MCU's logic |
-| IREF | input | 5 uA reference current sunk by the macro |
-| PD | input | power-down, active high, 1.8 V CMOS |
-| XIN, XOUT | analog | crystal pins (amplifier gate and drain) |
-| CLK_OUT | output | qualified 16 MHz clock, low while not qualified |
-| READY | output | high while CLK_OUT is released |
+| Pin | LEF direction and use | Edge, layer, shape (um) | Description |
+|---|---|---|---|
+| VDD | INOUT, POWER | top, metal4, 20 x 2 | 1.62 to 1.98 V, shared with the MCU's logic |
+| VSS | INOUT, GROUND | bottom, metal3, 20 x 2 | ground |
+| IREF | INPUT, ANALOG | bottom, metal2, 0.5 x 2 | 5 uA reference current sunk by the macro |
+| PD | INPUT, SIGNAL | bottom, metal2, 0.3 x 2 | power-down, active high, 1.8 V CMOS |
+| XIN | INOUT, ANALOG | left, metal2, 2 x 2.5 | crystal pin, amplifier gate |
+| XOUT | INOUT, ANALOG | left, metal2, 2 x 3 | crystal pin, amplifier drain |
+| CLK_OUT | OUTPUT, SIGNAL | bottom, metal2, 0.3 x 2 | qualified 16 MHz clock, low while not qualified |
+| READY | OUTPUT, SIGNAL | right, metal2, 2 x 0.3 | high while CLK_OUT is released |
+
+Each pin of the LEF is a shape 2 um deep on the macro's boundary, and every other
+metal shape is an obstruction.
 
 ## Operation
 

@@ -227,6 +227,9 @@ released = 0 (XIN fell from 52.3 to 19.8 mV pp at tt).
 **A tenth of the precharge still qualified a dead amplifier at ff_hot.** QUAL rose
 at 20.5 us in a 30 us run with M1 and M1B off, because the QUAL threshold is
 lowest there. With a twentieth QUAL stayed low.
+To shorten the run the precharge was later raised to an eighth, which lets a
+dead amplifier qualify, and the growth condition alone tells it apart (see
+simulation time).
 
 **Latches and flops lost state in ngspice.** The kit's cell SPICE gives its
 transistors no junction areas, so storage nodes carry almost no capacitance and
@@ -391,27 +394,27 @@ crosses the channel, lays wide VDD plates on metal1 over the left channel, above
 the PMOS block and under the VBP and P1 tracks, puts VSS between the grounded
 bias nets (IREF, VBNC) and the nets that follow VDD, and moves VBN's track
 beside the NMOS block so that its buses cross no PMOS bias net. The slicer's
-and the timer's VBP runs got wide VDD plates below them. VBP to VSS fell from
-19.55 to 7.59 fF in the core and from 33.1 to 16.4 fF on the whole part, and
+VBP run got a wide VDD plate below it. VBP to VSS fell from 19.55 to 7.59 fF in
+the core and from 33.1 to about 17 fF on the whole part, and
 VBPC to VBNC from 13.2 to 1.3 fF. XIN gained 0.25 fF and XOUT 2.4 fF in all,
 and VBN's buses now cross the XIN track with 5.8 fF, about 3e-4 of the swing
 against VBN's filter capacitor.
 
 | Corner or crossing | Whole part, before (uA/V) | after (uA/V) |
 |---|---|---|
-| tt | 9.067 | 7.296 |
-| ss_hot | 9.744 | 7.976 |
-| ss_cold | 9.878 | 8.142 |
-| ff_hot | 8.749 | 6.962 |
-| fs_hot | 9.565 | 7.814 |
-| ss, 1.98 V, -40 C | 9.083 | 7.328 |
-| ff, 1.62 V, 85 C | 9.344 | 7.572 |
-| ff, 1.98 V, -40 C | 8.852 | 7.067 |
-| sf, 1.62 V, 85 C | 9.204 | 7.467 |
-| sf, 1.62 V, -40 C | 9.639 | 7.914 |
-| fs, 1.62 V, -40 C | 9.457 | 7.709 |
-| ss, 1.62 V, 85 C, low R and C | 10.132 | 8.321 |
-| ff, 1.98 V, 85 C, high R and C | 8.515 | 6.773 |
+| tt | 9.067 | 7.328 |
+| ss_hot | 9.744 | 8.007 |
+| ss_cold | 9.878 | 8.173 |
+| ff_hot | 8.749 | 6.995 |
+| fs_hot | 9.565 | 7.845 |
+| ss, 1.98 V, -40 C | 9.083 | 7.360 |
+| ff, 1.62 V, 85 C | 9.344 | 7.603 |
+| ff, 1.98 V, -40 C | 8.852 | 7.098 |
+| sf, 1.62 V, 85 C | 9.204 | 7.498 |
+| sf, 1.62 V, -40 C | 9.639 | 7.945 |
+| fs, 1.62 V, -40 C | 9.457 | 7.741 |
+| ss, 1.62 V, 85 C, low R and C | 10.132 | 8.352 |
+| ff, 1.98 V, 85 C, high R and C | 8.515 | 6.805 |
 
 The corners come from `signoff sim signoff/radiant-quartz-macro.toml gsup` and
 the crossings from `signoff sim benches/macro_crossings.toml gsup`, which runs
@@ -419,13 +422,24 @@ the whole part's gsup and rneg decks at the eight crossings, on 2026-12-26. The
 macro's rneg moved by less than 0.1 ohm at every corner and crossing (424.49 ohm
 at ss_hot), and the core's rows on the leaves with the drawn wiring still hold
 (gsup 6.72 to 7.90 uA/V, rneg 424.44 ohm at ss_hot). The slicer's QUAL threshold
-over 20 samples at tt read 25.98 to 32.42 mV and the timer's time-out 0.426 to
-0.812 us. The ripple bench on the whole part at ss_cold read 0.766 ns of period
-modulation, against 0.783 ns before (`signoff sim benches/macro_long.toml ripple
---corner ss_cold`, 712 CPU seconds). The couplings left are VBPC to VSS (12.6 fF,
+over 20 samples at tt read 25.98 to 32.42 mV. The ripple bench on the whole
+part at ss_cold read 0.766 ns of period modulation, against 0.783 ns before
+(`signoff sim benches/macro_long.toml ripple --corner ss_cold`, 712 CPU
+seconds, with the timer plate below still in place). The couplings left are VBPC to VSS (12.6 fF,
 about 0.14 uA/V), VBP to VBNC inside the cascode device (3.0 fF, 0.20 uA/V), the
 slicer's VBP to its rail nodes (about 5 fF, 0.25 uA/V) and the 161 um VBP run of
 the wiring up to the slicer.
+
+**A VDD plate under the timer's VBP bus made CLK_OUT fall before STOP.** The
+timer first got a VDD plate on metal1 under its VBP gate bus and guarded
+tracks, worth 0.04 uA/V of gsup. In the clean-clone run at commit 34da4f2 the
+stop_forces_low row then read 0 at ss_cold: CLK_OUT fell 58 ps before STOP
+crossed mid-rail (lag -0.058 ns), against +0.526 ns without the plate. The
+plate slowed STOP's rise, so the clock driver's inverted input switched before
+STOP's midpoint. The plate was taken out, and the whole part reads the figures
+of the table above, with the timer's time-out back at 0.433 to 0.818 us and the
+lag at 0.012 to 0.526 ns over the corners (`signoff sim` at each corner,
+2026-12-26). The lag stays the timer's weakest figure.
 
 **The missing-edge timer's time-out grew by 20 to 25% once drawn.** Its wiring
 adds about 9 fF on TH and 11.5 fF on TL, which took the time-out to 0.94 us at
@@ -732,60 +746,156 @@ limit there too (rneg at least 462 ohm at sf, 85 C).
 
 ## Simulation time
 
-The plan allows the osc bench 30 CPU minutes a corner and every other bench 3.
-The first whole-macro run, with the qualifier as 735 transistors, took 47 min
-26 s of CPU for 100 us at tt, so the osc bench runs the qualifier's registers in
-Icarus through ngspice's d_cosim and keeps the clock gate and the drivers of
-BOOST, PD_A and READY as kit cells. ipd runs the logic as transistors.
+CI must end within 120 minutes on a machine that may have only two cores, so
+the whole `.ci/run` is held to 200 CPU minutes. The first whole-macro run, with
+the qualifier as 735 transistors, took 47 min 26 s of CPU for 100 us at tt, so
+the osc bench runs the qualifier's registers in Icarus through ngspice's
+d_cosim and keeps the clock gate and the drivers of BOOST, PD_A and READY as
+kit cells. ipd runs the logic as transistors.
 
-CPU time of one run of each bench, one thread, on the extracted core with the
-kit cells extracted (`signoff sim`, user time, 2026-12-25):
+### The osc bench
 
-| Bench | Corner | CPU time |
-|---|---|---|
-| rneg | tt | 4 s |
-| gsup | tt | 4 s |
-| stab | tt | 7 s |
-| startup | tt | 7 s |
-| ipd | ff_hot | 7 s |
-| slicer | fs_hot | 20 s |
-| slicer_match | fs_hot | 24 s a sample, 462 s for 20 samples |
-| ripple | fs_hot | 86 s |
-| osc, 170 us | tt | 16 min 52 s |
-| osc, 170 us | fs_hot | 13 min 21 s |
-| osc, 170 us | ff_hot | 16 min 5 s |
-| qual_tran, 68 us, qualifier as transistors | ff_hot | 13 min 0 s |
-| `signoff run signoff/xo_core.toml`, whole | | 29 s |
-| wake (block runs and the model) | ss_hot | about 3 min |
-| model | tt | 86 s |
-| hand | ss_hot | 9 s |
-| edge_timer | tt | 15 s |
-| flow (OpenROAD, two threads) | | 80 s |
-| loss, loss_high (by hand) | tt | about 16 min each |
+**The whole-macro run cost about a quarter of CI's budget at each corner.** A
+clean clone at commit 8b57ae4 took 486 CPU minutes and failed, because two of
+its osc runs did not end within their 60-minute time-out. The old deck ran
+170 us of the whole extracted macro with the crystal precharged to a twentieth
+of full swing. Split at its phase boundaries with `stop when` and `rusage
+everything`, it spent its points as follows (tt, run beside other work on
+2026-12-26, load average 5 to 9 on 8 cores; 23.6 CPU minutes in all, 473,074
+points and 2.12 million Newton iterations):
 
-qual_tran is too long for CI and runs by hand with
-`make qual-tran CORNER=... TEMP=...`. Before the extracted kit cells it took
-21 min 1 s at tt and 22 min 9 s at ff_hot with `trtol=1`.
+| Phase | Span at tt | Points | Iterations | Analysis time |
+|---|---|---|---|---|
+| self-bias | 0 to 22 us | 53,774 | 201,745 | 164 s |
+| growth to QUAL | 22 to 72.1 us | 133,548 | 586,228 | 453 s |
+| count of 1056 edges | 72.1 to 138.1 us | 181,235 | 826,466 | 507 s |
+| released | 138.1 to 170 us | 104,517 | 509,866 | 516 s |
 
-A whole `.ci/run` in a clean clone on 8 cores (2026-12-25, at commit 97b5927)
-took 24 min 30 s of wall time, against an aim of 30 minutes. The osc bench,
-now with the clock loss and the damped slicer, took up to about 22 CPU minutes
-a corner with the other benches sharing the cores.
+Every phase costs about 2,700 points a microsecond (about 170 a cycle at the
+0.5 ns step cap), and the released phase about 3,300. Only the count is needed
+whole, so the deck now keeps the count and cuts the rest:
 
-With the drawn leaves, one run of each bench on one idle core at tt
-(`signoff sim`, user time, 2026-12-26) took: slicer_match 36 s on the merged
-extracted slicer (54 s with Magic's separate fingers, 34 s on the schematic),
-30 us of the osc bench 218 s, so about 20 minutes for its 170 us, macro_rneg
-11 s, edge_timer about 28 s, and caps under 1 s. The ripple bench on the whole
-extracted analog part took about 24 CPU minutes a corner beside a CI run, and
-runs by hand only.
+- The crystal is precharged to an eighth of full swing (vpre 250 mV), so QUAL
+  rises at 8.9 to 24.9 us, as self-bias settles, instead of 72 to 78 us.
+- The run stops 7.5 us after READY, which holds the 16 first and about 100
+  later released cycles that the duty and current rows read, instead of about
+  500.
+- The clkbuf_16 behind CLK_OUT, a bench load, is its input capacitance (7.4 fF
+  from the kit's Liberty at tt) beside the 100 fF of wiring. Its supply was the
+  bench's, so the running current is unchanged.
 
-A clean-clone `.ci/run` of 2026-12-26 at commit 8c4a1e9 on 8 cores took 65 min
-38 s of wall time and 397 CPU minutes, with two by-hand ripple runs and the
-datasheet's curve benches beside it for about half of that time. The osc bench
-took about 45 CPU minutes a corner in it, against about 20 on an idle core, and
-the 100 slicer_match runs about a minute each: on this machine a run's CPU time
-grows by about 1.6 times when every core is busy. The total is about twice the
-200 CPU minutes that a 2-core machine can give CI in its 120 minutes, so it
-stands in `signoff/pending` until the osc and slicer_match decks are made
-faster.
+The new deck ran beside the old one at tt and ss_cold (the same machine and
+load). The release time moves with the precharge, so the table compares the
+count (QUAL to READY), the XIN swing in the last microsecond before READY, the
+duty of the first 16 released cycles and of cycles 17 to 116, and the current
+over cycles 17 to 116.
+
+| Figure | tt, old | tt, new | ss_cold, old | ss_cold, new |
+|---|---|---|---|---|
+| QUAL (us) | 72.10 | 17.29 | 77.73 | 24.48 |
+| READY (us) | 138.08 | 83.27 | 143.70 | 90.46 |
+| QUAL to READY (us) | 65.98 | 65.98 | 65.98 | 65.98 |
+| XIN swing before READY (mV pp) | 219.4 | 219.7 | 225.6 | 225.8 |
+| duty, first 16 cycles (%) | 48.40 to 48.64 | 48.47 to 48.56 | 49.76 to 50.08 | 49.68 to 49.95 |
+| duty, cycles 17 to 116 (%) | 48.32 to 48.56 | 48.42 to 48.56 | 49.68 to 49.92 | 49.66 to 49.92 |
+| running current (uA) | 324.3 | 323.9 | 316.6 | 316.4 |
+| CLK_OUT before READY (mV) | 0.62 | 0.76 | 0.46 | 0.42 |
+| CPU time (min) | 23.6 | 10.6 | 23.8 | 11.8 |
+
+Duty agrees within 0.13%, the swing within 0.2% and the current within 0.2%.
+
+**Looser tolerances moved the duty and flipped the clock gate's latch.** A
+third deck added abstol 1e-11, vntol 1e-5 and chgtol 1e-13 to the new one and
+took 6.9 and 7.2 CPU minutes. Its duty moved by up to 0.58% at ss_cold (49.19
+against 49.76% over the first 16 cycles, 49.10 against 49.68% later) and by
+0.40% at tt, so it was dropped. The same options in the dead-amplifier runs
+below put a 1.81 V CLK_OUT pulse before READY at tt (none at ff_hot), and 1.81
+and 1.99 V pulses at tt and ff_hot with the kit's cell SPICE in place of the
+extracted cells. The default tolerances kept CLK_OUT below 1 mV before READY
+in the dead runs at tt and ff_hot, and at ff_hot with the kit's cell SPICE. A change of `option` after a `stop` does
+not take effect on `resume` (checked on a small deck), so the released window
+cannot get tighter tolerances than the count within one run.
+
+**A dead amplifier now qualifies, and released still reads 0.** With the
+gates of M1 and M1B tied to VSS in a copy of the extracted core, the new
+precharge raised QUAL at 21.3 us at tt and 13.4 us at ff_hot, and READY came
+66 us later. The XIN swing fell from 94.6 to 55.0 mV pp at tt and from 100.2
+to 59.6 mV pp at ff_hot, so `released`, which needs the swing at the end to be
+at least twice the swing at 21 to 22 us, read 0. With the amplifier the swing
+grows from 52 to 61 mV pp to 214 to 236 mV pp at every corner.
+
+The new deck at the other corners (`signoff sim signoff/radiant-quartz.toml osc
+--corner ss_hot,ff_hot,fs_hot -j 3`, beside other work) released CLK_OUT at
+90.8, 74.8 and 89.1 us with duty 48.23 to 48.50, 48.64 to 48.77 and 48.54 to
+48.67%, and took 27.4 CPU minutes for the three.
+
+### slicer_match, the wake bench and ripple
+
+**slicer_match spent three transients a sample, each waiting for its swing.**
+It now runs two. The release-swing run keeps its timeline, because the duty is
+read while the slicer's input still settles after power-up, and takes a 2 ns
+step cap with `trtol=1` in place of a 0.25 ns cap. Against a run at a 0.1 ns
+cap it reads closer than the old deck did (tt sample 16: 49.50 to 49.77%
+against 49.49 to 49.66%, where the old deck read 49.31 to 49.75%). The
+threshold ramp and the hold now share one transient. A sample-and-hold in the
+bench stores the ramp's swing at QUAL's last rise, and the drive adds twice
+that swing from 16.8 us, 6 us after the ramp, so that QUAL's detector has
+recharged at ss_hot (it had reached only 1.40 of 1.62 V after 2 us). The deck
+sets `qual_held` to 0 if the detector has not recharged to 0.99 VDD when the
+hold starts. ngspice allows one step cap a run, so that run takes a 20 ns cap
+and KLU, and two small sines on dummy capacitors pace its steps at about 2 ns
+on the ramp and 1 ns over the first 0.3 us of the hold, where QUAL's rise time
+is read. KLU moved one ss_cold sample's duty by 0.305% in the release-swing
+run, so that run keeps the default solver.
+
+Over 20 samples at tt and at ss_cold, old deck against new with the same
+seeds, the largest change of any sample was 0.26% of duty, 0.42 mV of QUAL
+threshold, 0.037 us of QUAL drop and 0.1 ns of slicer delay, and every sample
+passed every row in both. The old 1 ns ramp read the threshold about 0.2 mV
+below a converged run. Wider tolerances moved QUAL's rise time by 10% and the
+threshold by 0.7 mV, and `bypass=1` moved the threshold by 0.23 mV, so neither
+was kept. A sample takes 12.6 s at tt and 15.0 s at ss_cold on an idle core,
+against 23.0 and 23.9 s before, which misses the plan's 12 s a sample: most of
+what is left is the 215 cycles that must run with a swing (2.6 us at the
+release swing, 6 us of ramp and 4.8 us of hold).
+
+**QUAL rises with no swing at the end of the power-up blanking at ss_cold.** In
+16 of 20 samples at ss_cold, in the old deck and the new alike, QUAL goes high
+when the blanking ends, about 1.8 us after power-down release, and stays high
+for about 0.67 us while XIN carries no swing. In sample 3 the QUAL comparator's
+input is still settling through its coupling capacitor (140 mV below its
+reference at 1 us and 20 mV at 1.8 us), the comparator takes that as a swing,
+and its output pulls the detector node down to 0.37 V. The qualifier clears its
+count when QUAL falls, so no row fails, and the glitch shows only as
+`qual_chatter_mv` of up to 25.6 mV. The blanking must outlast the settling at
+cold (about 2.5 us), which needs a larger delay capacitor in the slicer and a
+redraw, so it stands in `signoff/pending`.
+
+**The wake bench's DC sweep needed gmin stepping at every point.** The core_dc
+block run swept the swing in 91 DC points, each of which needed gmin stepping,
+and took 80 s at tt and 123 s at ss_hot. It is now a 900 us ramp in a
+transient with a corner at every 20 mV grid point, whose capacitive current
+stays below 1 uA, and takes 8.3 and 12.1 s. Each block run's CPU time goes to
+the wake log. Every model parameter moved by less than 0.7% (the QUAL
+threshold at tt, 27.90 to 28.09 mV), except the slicer offset, which sits near
+zero and moved by 0.11 mV at tt (a 0.1 ns run reads -0.178 mV, between the old
+-0.134 and the new -0.244 mV). The wake time moved from 0.6195 to 0.6198 ms at
+tt and from 0.6561 to 0.6560 ms at ss_hot, and the model's Rneg error stayed
+5.640%. The wake bench took 60 s at tt and 61 s at ss_hot against 138 and
+169 s, and the model bench 26 s against 91 s at tt.
+
+**The ripple figure is mostly the step's own jitter.** The ripple run now ends
+at 14.7 us, two cycles after its 200, which saved 9% (127 against 140 CPU
+seconds at tt, period 0.438 ns both, and 0.802 against 0.801 ns at ss_cold). No
+other setting stays within 2% of today's figure, because at the 0.25 ns step
+cap most of the period modulation is numerical: at tt a 0.1 ns cap reads
+0.280 ns, `trtol=1` at a 1 or 2 ns cap 0.26 ns, and a 0.5 ns cap 1.27 ns. The
+row is judged at the 0.25 ns cap, which overstates the modulation.
+
+### CPU time of each bench
+
+PLACEHOLDER_TABLE
+
+### The clean-clone run
+
+PLACEHOLDER_CI
