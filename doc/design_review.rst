@@ -273,9 +273,10 @@ which are not built yet, and stand in ``signoff/pending``.
        and the benches take the drawn wiring between the leaves with every
        coupling on its own net.
      - gsup on the leaves with the drawn wiring at every corner (row gsup),
-       and gsup and ripple on the whole extracted analog part at ss_cold and
-       ss_hot with ``benches/macro_long.toml``: gsup 9.88 and 9.74 uA/V,
-       period modulation 0.783 and 0.531 ns (design notes, drawn macro).
+       gsup on the whole extracted analog part at every corner (row
+       macro_gsup, 8.17 uA/V at ss_cold in the clean-clone run at commit
+       e5df63a), and ripple on the whole part at ss_cold with
+       ``benches/macro_long.toml`` (0.766 ns; design notes, drawn macro).
    * - 23
      - A TCXO's clipped-sine output, rated for 10 kohm and 10 pF, cannot drive
        the crystal pin's 18 pF at 16 MHz.

@@ -95,40 +95,41 @@ whole last pulse when PD rises.
 
 ## Results
 
-All figures come from one clean-clone `.ci/run` of 2026-12-26 at commit 8c4a1e9
-on 8 cores, which took 65 min 38 s of wall time and 397 CPU minutes, with two
-by-hand runs of the whole analog part beside it for about 30 minutes. It ran
-`signoff run` on every configuration in `signoff/`, and each ended SIGNOFF PASS.
-Every analog leaf is simulated from its extracted layout, the core's and the
-slicer's fingers merged, with the drawn wiring between the leaves, and the kit
-cells of the clock gate, the buffers and the qualifier from their extracted
-layouts. Worst is the worst corner or mismatch sample over tt, ss_hot, ss_cold,
-ff_hot and fs_hot. The datasheet (`doc/datasheet.md`) gives every row with its
-least and greatest figure, and the curves.
+All figures come from one clean-clone `.ci/run` of 2026-12-26 at commit e5df63a
+on 8 cores with nothing else running, which took 17 min 33 s of wall time and
+112 CPU minutes (user plus system). It ran `signoff run` on every configuration
+in `signoff/`, and each ended SIGNOFF PASS. Every analog leaf is simulated from
+its extracted layout, the core's and the slicer's fingers merged, with the drawn
+wiring between the leaves, and the kit cells of the clock gate, the buffers and
+the qualifier from their extracted layouts. Worst is the worst corner or
+mismatch sample over tt, ss_hot, ss_cold, ff_hot and fs_hot. The datasheet
+(`doc/datasheet.md`) gives every row with its least and greatest figure, and the
+curves.
 
 | Row | Limit | Worst | Range | Where | From |
 |---|---|---|---|---|---|
-| Negative resistance at 16 MHz | >= 300 ohm | 424.5 ohm | 424.5 to 544.5 ohm | ss_hot | extracted leaves and wiring |
-| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 424.6 ohm | 424.6 to 570.1 ohm | ss_hot, sample 18 | extracted leaves and wiring |
+| Negative resistance at 16 MHz | >= 300 ohm | 424.4 ohm | 424.4 to 544.4 ohm | ss_hot | extracted leaves and wiring |
+| Negative resistance, 20 mismatch samples a corner | >= 300 ohm | 424.5 ohm | 424.5 to 570.1 ohm | ss_hot, sample 18 | extracted leaves and wiring |
 | Negative resistance of the whole extracted analog part, boost low | >= 300 ohm | 424.5 ohm | 424.5 to 544.5 ohm | ss_hot | extracted analog part |
-| Supply to bias current at 1 MHz | <= 10 uA/V | 9.598 uA/V | 8.462 to 9.598 uA/V | ss_cold | extracted leaves and wiring |
-| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.801 ns | 0.438 to 0.801 ns | ss_cold | extracted leaves and wiring |
-| CLK_OUT duty cycle, first 16 and later released cycles | 45 to 55% | 48.08% | 48.08 to 49.92% | ss_hot | extracted leaves and wiring |
-| Power-down current, logic included | <= 1 uA | 0.06976 uA | 0.06976 to 0.06976 uA | ff_hot | extracted leaves and cells |
-| Running supply current | <= 600 uA | 324.4 uA | 324.4 to 324.4 uA | tt | extracted leaves and wiring |
-| Wake-up from 1 uV to CLK_OUT | <= 1.5 ms (stretch 0.8 ms) | 0.6561 ms | 0.6142 to 0.6561 ms | ss_hot | model |
+| Supply to bias current at 1 MHz | <= 10 uA/V | 7.904 uA/V | 6.717 to 7.904 uA/V | ss_cold | extracted leaves and wiring |
+| Supply to bias current at 1 MHz, whole extracted analog part | <= 10 uA/V | 8.173 uA/V | 6.995 to 8.173 uA/V | ss_cold | extracted analog part |
+| Period modulation, 60 mV ripple | <= 1.5 ns (stretch 0.5 ns) | 0.718 ns | 0.486 to 0.718 ns | ss_cold | extracted leaves and wiring |
+| CLK_OUT duty cycle, first 16 and about 100 later released cycles | 45 to 55% | 48.24% | 48.24 to 49.94% | ss_hot | extracted leaves and wiring |
+| Power-down current, logic included | <= 1 uA | 0.07061 uA | 0.07061 to 0.07061 uA | ff_hot | extracted leaves and cells |
+| Running supply current | <= 600 uA | 324.2 uA | 324.2 to 324.2 uA | tt | extracted leaves and wiring |
+| Wake-up from 1 uV to CLK_OUT | <= 1.5 ms (stretch 0.8 ms) | 0.6561 ms | 0.6145 to 0.6561 ms | ss_hot | model |
 | Model Rneg against the transistors | <= 15% | 5.64% | 5.64 to 5.64% | tt | model |
-| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 to 1 | ff_hot | extracted leaves and wiring |
-| Self-bias start-up | <= 100 us | 20.02 us | 14.69 to 20.02 us | ss_hot | extracted leaves and wiring |
-| Ringing 1 us after a kick | <= 0.1 | 0.01833 | 4.05e-05 to 0.01833 | fs_hot | extracted leaves and wiring |
-| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 36.47 mV | 23.9 to 36.47 mV | ss_hot, sample 8 | extracted slicer |
-| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 1.148 us | 0.4232 to 1.148 us | ss_hot, sample 20 | extracted slicer |
-| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 54.35% | 47.83 to 54.35% | ss_cold, sample 9 | extracted slicer |
+| Whole macro releases CLK_OUT after the amplifier's own growth | 1 | 1 | 1 to 1 | every corner | extracted leaves and wiring |
+| Self-bias start-up | <= 100 us | 20.05 us | 13.60 to 20.05 us | ss_hot | extracted leaves and wiring |
+| Ringing 1 us after a kick | <= 0.1 | 0.01835 | 3.48e-05 to 0.01835 | fs_hot | extracted leaves and wiring |
+| QUAL threshold, 20 samples a corner (own row) | 20 to 40 mV | 36.42 mV | 24.09 to 36.42 mV | ss_hot, sample 8 | extracted slicer |
+| QUAL drop after the swing stops, 20 samples a corner (own row) | <= 2 us | 1.152 us | 0.4276 to 1.152 us | ss_hot, sample 20 | extracted slicer |
+| SCLK duty at 60 mV, 20 samples a corner (own row) | 45 to 55% | 54.40% | 47.78 to 54.40% | ss_cold, sample 3 | extracted slicer |
 | SCLK duty at 0.5 V (own row) | 45 to 55% | 48.2% | 48.2 to 50.35% | fs_hot | extracted slicer |
-| SCLK duty at 50 mV (own row) | 45 to 55% | 52.64% | 49.37 to 52.64% | ss_cold | extracted slicer |
+| SCLK duty at 50 mV (own row) | 45 to 55% | 52.50% | 49.38 to 52.50% | ss_cold | extracted slicer |
 | Missing-edge timer time-out (own row) | 0.25 to 1 us | 0.8185 us | 0.4332 to 0.8185 us | ss_hot | extracted timer |
 | Hand analysis over ngspice, Rneg without and with boost (own rows) | 0.8 to 1.25 | 1.16 | 1.025 to 1.16 | ff_hot | hand analysis |
-| Drawn slicer alone: QUAL threshold, 20 samples at tt | 20 to 40 mV | 32.43 mV | 25.98 to 32.43 mV | tt, sample 8 | extracted slicer |
+| Drawn slicer alone: QUAL threshold, 20 samples at tt | 20 to 40 mV | 32.60 mV | 25.94 to 32.60 mV | tt, sample 8 | extracted slicer |
 | Drawn timer alone: time-out | 0.25 to 1 us | 0.8185 us | 0.4332 to 0.8185 us | ss_hot | extracted timer |
 | Drawn load capacitors alone: each pin at 16 MHz | 12.5 to 17 pF | 16.58 pF | 13.12 to 16.58 pF | ss_hot | extracted capacitors |
 
@@ -136,22 +137,25 @@ Every drawn cell (the four leaves, the analog part and the macro) has zero DRC
 errors in Magic and in the kit's KLayout deck, Netgen matches each against its
 netlist, the macro against the flow's routed netlist, and the macro's LEF passes
 signoff's check, in the same run. The stretch row on period modulation is
-missed (0.801 ns at ss_cold is the worst), and the wake-up stretch row is met at
+missed (0.718 ns at ss_cold is the worst), and the wake-up stretch row is met at
 every corner. Five planted faults are caught in the same run: a filter bypass
 switch gated from the wrong net fails gsup, the load mirror M2 drawn with half
 its units fails rneg and moves the model's gm, a cascode gate shifted by one
 finger fails the core's LVS, a release compared at the wrong count fails the
 logic bench, and the timer's VBP strap moved onto the VDD guard fails the
 macro's LVS. `signoff/pending` holds the nominal duty's 49 to 51% aim, which
-is missed (48.05 to 51.16% on the duty_clk bench), and the modes and the
-amplitude loop, which are not built yet.
+is missed (48.05 to 51.16% on the duty_clk bench), a QUAL glitch at the end of
+the slicer's power-up blanking at ss_cold, which fails no row, and the modes
+and the amplitude loop, which are not built yet.
 
 In the osc bench the qualifier's registers run in Icarus through ngspice's
 d_cosim, because the whole macro with the gate-level qualifier took 47 CPU
 minutes at tt. The clock gate, the CLK_OUT driver and the drivers of BOOST,
 PD_A and READY stay kit cells, and the ipd bench runs the logic as transistors.
-The design notes give the times, the range crossings, the hand analysis and the
-model's block figures.
+The crystal is precharged so that QUAL rises as self-bias settles, and the run
+stops 7.5 us after READY. It takes 10 CPU minutes at tt on one idle core. The
+design notes give the times of every bench, the range crossings, the hand
+analysis and the model's block figures.
 
 ## Use
 

@@ -894,8 +894,43 @@ row is judged at the 0.25 ns cap, which overstates the modulation.
 
 ### CPU time of each bench
 
-PLACEHOLDER_TABLE
+One `signoff sim` of each bench at one corner with `-j 1` on an otherwise idle
+machine, timed with `/usr/bin/time` (user plus system, 2026-12-26; commit 243b1c5
+for the benches above osc in the table, e5df63a for the rest). Each time
+includes signoff's own netlisting of the cells.
+
+| Bench | Corner | Runs | CPU time |
+|---|---|---|---|
+| rneg | tt | nominal and 20 mismatch samples | 36.5 s |
+| gsup | tt | one | 6.7 s |
+| stab | tt | one | 11.3 s |
+| startup | tt | one | 11.8 s |
+| ipd | ff_hot | one | 30.7 s |
+| slicer | tt | one | 28.7 s |
+| edge_timer | tt | one | 18.8 s |
+| hand | tt | block runs and the analysis | 11.9 s |
+| logic | none | Icarus and Verilator benches | 20.7 s |
+| flow | none | figures of the flow that the build ran | 1.6 s |
+| osc | tt | one | 599.0 s |
+| slicer_match | tt | 20 mismatch samples | 261.3 s (13.1 s a sample) |
+| ripple | tt | one | 139.4 s |
+| wake | tt | block runs and the model | 65.1 s |
+| model | tt | block runs and the model | 26.1 s |
+| macro gsup and rneg | tt | one each | 14.0 s |
+
+slicer_match misses the plan's 12 s a sample by about 1 s, and osc (10 CPU
+minutes) and ripple (2.3) are the only runs over a minute. Every osc run in CI
+ends within a third of its 40-minute time-out, since the whole macro's rows took
+12.6 minutes of wall time in the clean-clone run below.
 
 ### The clean-clone run
 
-PLACEHOLDER_CI
+A clean clone of commit e5df63a, run as `.ci/run` with an empty HOME and
+nothing else running on 8 cores, took 17 min 33 s of wall time and 112.1 CPU
+minutes (6,602 s user and 125 s system, `/usr/bin/time -v` around the script),
+and every configuration ended SIGNOFF PASS. The whole macro's rows took 758 s of
+that wall time. The clean-clone run before it, at commit 34da4f2, took 16 min
+6 s and 104 CPU minutes and failed stop_forces_low at ss_cold (drawn macro). At
+commit 8b57ae4 a clean clone had taken 70 min 12 s and 486 CPU minutes, so the
+run now costs less than a quarter of that. A 2-core machine has 240 CPU minutes
+in CI's 120 minutes, so the run fits there with about half of them to spare.
