@@ -755,9 +755,9 @@ kit cells. ipd runs the logic as transistors.
 
 ### The osc bench
 
-**The whole-macro run cost about a quarter of CI's budget at each corner.** A
-clean clone at commit 8b57ae4 took 486 CPU minutes and failed, because two of
-its osc runs did not end within their 60-minute time-out. The old deck ran
+**The whole-macro run took most of CI's time.** A clean-clone run at commit
+8b57ae4 took 486 CPU minutes, about 285 of them in the osc bench, and failed,
+because two of its osc runs did not end within their 60-minute time-out. The old deck ran
 170 us of the whole extracted macro with the crystal precharged to a twentieth
 of full swing. Split at its phase boundaries with `stop when` and `rusage
 everything`, it spent its points as follows (tt, run beside other work on
@@ -812,9 +812,10 @@ against 49.76% over the first 16 cycles, 49.10 against 49.68% later) and by
 below put a 1.81 V CLK_OUT pulse before READY at tt (none at ff_hot), and 1.81
 and 1.99 V pulses at tt and ff_hot with the kit's cell SPICE in place of the
 extracted cells. The default tolerances kept CLK_OUT below 1 mV before READY
-in the dead runs at tt and ff_hot, and at ff_hot with the kit's cell SPICE. A change of `option` after a `stop` does
-not take effect on `resume` (checked on a small deck), so the released window
-cannot get tighter tolerances than the count within one run.
+in the dead runs at tt and ff_hot, and at ff_hot with the kit's cell SPICE. A
+change of `option` after a `stop` does not take effect on `resume` (checked on
+a small deck), so the released window cannot get tighter tolerances than the
+count within one run.
 
 **A dead amplifier now qualifies, and released still reads 0.** With the
 gates of M1 and M1B tied to VSS in a copy of the extracted core, the new
@@ -855,7 +856,7 @@ passed every row in both. The old 1 ns ramp read the threshold about 0.2 mV
 below a converged run. Wider tolerances moved QUAL's rise time by 10% and the
 threshold by 0.7 mV, and `bypass=1` moved the threshold by 0.23 mV, so neither
 was kept. A sample takes 12.6 s at tt and 15.0 s at ss_cold on an idle core,
-against 23.0 and 23.9 s before, which misses the plan's 12 s a sample: most of
+against 23.0 and 23.9 s before, which misses its budget of 12 s a sample: most of
 what is left is the 215 cycles that must run with a swing (2.6 us at the
 release swing, 6 us of ramp and 4.8 us of hold).
 
@@ -918,8 +919,9 @@ includes signoff's own netlisting of the cells.
 | model | tt | block runs and the model | 26.1 s |
 | macro gsup and rneg | tt | one each | 14.0 s |
 
-slicer_match misses the plan's 12 s a sample by about 1 s, and osc (10 CPU
-minutes) and ripple (2.3) are the only runs over a minute. Every osc run in CI
+slicer_match misses its budget of 12 s a sample by about 1 s. Only osc (10 CPU
+minutes), slicer_match's 20 samples (4.4), ripple (2.3) and wake (1.1) take
+more than a minute a corner. Every osc run in CI
 ends within a third of its 40-minute time-out, since the whole macro's rows took
 12.6 minutes of wall time in the clean-clone run below.
 
