@@ -276,7 +276,7 @@ which are not built yet, and stand in ``signoff/pending``.
        gsup on the whole extracted analog part at every corner (row
        macro_gsup, 8.17 uA/V at ss_cold in the clean-clone run at commit
        e5df63a), and ripple on the whole part at ss_cold with
-       ``benches/macro_long.toml`` (0.766 ns; design notes, drawn macro).
+       ``benches/macro_long.toml`` (0.676 ns; design notes, drawn macro).
    * - 23
      - A TCXO's clipped-sine output, rated for 10 kohm and 10 pF, cannot drive
        the crystal pin's 18 pF at 16 MHz.

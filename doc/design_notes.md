@@ -425,7 +425,8 @@ at ss_hot), and the core's rows on the leaves with the drawn wiring still hold
 over 20 samples at tt read 25.98 to 32.42 mV. The ripple bench on the whole
 part at ss_cold read 0.766 ns of period modulation, against 0.783 ns before
 (`signoff sim benches/macro_long.toml ripple --corner ss_cold`, 712 CPU
-seconds, with the timer plate below still in place). The couplings left are VBPC to VSS (12.6 fF,
+seconds, with the timer plate below still in place), and 0.676 ns on the final
+layout at commit 7d861bf (658 CPU seconds). The couplings left are VBPC to VSS (12.6 fF,
 about 0.14 uA/V), VBP to VBNC inside the cascode device (3.0 fF, 0.20 uA/V), the
 slicer's VBP to its rail nodes (about 5 fF, 0.25 uA/V) and the 161 um VBP run of
 the wiring up to the slicer.
