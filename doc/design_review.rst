@@ -436,3 +436,21 @@ design notes.
        deep shape on the boundary, and every other metal shape is an
        obstruction.
      - signoff's lef check on the macro; the pin table of the README.
+   * - 13
+     - At ss_cold, 16 of 20 mismatch samples raised QUAL for about 0.67 us as
+       the slicer's power-up blanking ended, with no swing at XIN, because the
+       QUAL comparator's input still settles through its coupling capacitor.
+     - minor
+     - None yet: the qualifier clears its count when QUAL falls, so no row
+       fails. The blanking must outlast the settling (about 2.5 us at cold),
+       which needs a slicer redraw. It stands in ``signoff/pending``.
+     - slicer_match at every corner with 20 samples (``qual_chatter_mv``);
+       design notes, simulation time.
+   * - 14
+     - The ripple bench's period modulation at its 0.25 ns step cap is mostly
+       numerical edge jitter: 0.438 ns at tt against 0.28 ns at a 0.1 ns cap.
+     - minor
+     - None: the row is judged on the larger figure, which overstates the
+       modulation, so the limit is never met by the step's help.
+     - ripple at every corner; the step comparison in the design notes
+       (simulation time).

@@ -434,7 +434,7 @@ the wiring up to the slicer.
 **A VDD plate under the timer's VBP bus made CLK_OUT fall before STOP.** The
 timer first got a VDD plate on metal1 under its VBP gate bus and guarded
 tracks, worth 0.04 uA/V of gsup. In the clean-clone run at commit 34da4f2 the
-stop_forces_low row then read 0 at ss_cold: CLK_OUT fell 58 ps before STOP
+stop_forces_low row then read 0 at ss_cold on the extracted timer: CLK_OUT fell 58 ps before STOP
 crossed mid-rail (lag -0.058 ns), against +0.526 ns without the plate. The
 plate slowed STOP's rise, so the clock driver's inverted input switched before
 STOP's midpoint. The plate was taken out, and the whole part reads the figures
@@ -761,8 +761,9 @@ kit cells. ipd runs the logic as transistors.
 because two of its osc runs did not end within their 60-minute time-out. The old deck ran
 170 us of the whole extracted macro with the crystal precharged to a twentieth
 of full swing. Split at its phase boundaries with `stop when` and `rusage
-everything`, it spent its points as follows (tt, run beside other work on
-2026-12-26, load average 5 to 9 on 8 cores; 23.6 CPU minutes in all, 473,074
+everything`, it spent its points as follows (extracted leaves and wiring at tt,
+`signoff sim` of a copy of the deck beside other work on 2026-12-26, load
+average 5 to 9 on 8 cores; 23.6 CPU minutes in all, 473,074
 points and 2.12 million Newton iterations):
 
 | Phase | Span at tt | Points | Iterations | Analysis time |
@@ -785,8 +786,8 @@ whole, so the deck now keeps the count and cuts the rest:
   from the kit's Liberty at tt) beside the 100 fF of wiring. Its supply was the
   bench's, so the running current is unchanged.
 
-The new deck ran beside the old one at tt and ss_cold (the same machine and
-load). The release time moves with the precharge, so the table compares the
+The new deck ran beside the old one at tt and ss_cold on the extracted leaves
+and wiring (`signoff sim`, 2026-12-26, the same machine and load). The release time moves with the precharge, so the table compares the
 count (QUAL to READY), the XIN swing in the last microsecond before READY, the
 duty of the first 16 released cycles and of cycles 17 to 116, and the current
 over cycles 17 to 116.
@@ -826,8 +827,9 @@ to 59.6 mV pp at ff_hot, so `released`, which needs the swing at the end to be
 at least twice the swing at 21 to 22 us, read 0. With the amplifier the swing
 grows from 52 to 61 mV pp to 214 to 236 mV pp at every corner.
 
-The new deck at the other corners (`signoff sim signoff/radiant-quartz.toml osc
---corner ss_hot,ff_hot,fs_hot -j 3`, beside other work) released CLK_OUT at
+The new deck at the other corners (extracted leaves and wiring, `signoff sim
+signoff/radiant-quartz.toml osc --corner ss_hot,ff_hot,fs_hot -j 3` on
+2026-12-26, beside other work) released CLK_OUT at
 90.8, 74.8 and 89.1 us with duty 48.23 to 48.50, 48.64 to 48.77 and 48.54 to
 48.67%, and took 27.4 CPU minutes for the three.
 
@@ -850,8 +852,9 @@ on the ramp and 1 ns over the first 0.3 us of the hold, where QUAL's rise time
 is read. KLU moved one ss_cold sample's duty by 0.305% in the release-swing
 run, so that run keeps the default solver.
 
-Over 20 samples at tt and at ss_cold, old deck against new with the same
-seeds, the largest change of any sample was 0.26% of duty, 0.42 mV of QUAL
+Over 20 samples at tt and at ss_cold on the merged extracted slicer, old deck
+against new with the same seeds (`signoff sim signoff/radiant-quartz.toml
+slicer_match --samples 20`, 2026-12-26), the largest change of any sample was 0.26% of duty, 0.42 mV of QUAL
 threshold, 0.037 us of QUAL drop and 0.1 ns of slicer delay, and every sample
 passed every row in both. The old 1 ns ramp read the threshold about 0.2 mV
 below a converged run. Wider tolerances moved QUAL's rise time by 10% and the
@@ -878,7 +881,9 @@ block run swept the swing in 91 DC points, each of which needed gmin stepping,
 and took 80 s at tt and 123 s at ss_hot. It is now a 900 us ramp in a
 transient with a corner at every 20 mV grid point, whose capacitive current
 stays below 1 uA, and takes 8.3 and 12.1 s. Each block run's CPU time goes to
-the wake log. Every model parameter moved by less than 0.7% (the QUAL
+the wake log. In the block runs on the extracted cells and the model (`signoff
+sim signoff/radiant-quartz.toml wake model` at tt and ss_hot, 2026-12-26), every
+model parameter moved by less than 0.7% (the QUAL
 threshold at tt, 27.90 to 28.09 mV), except the slicer offset, which sits near
 zero and moved by 0.11 mV at tt (a 0.1 ns run reads -0.178 mV, between the old
 -0.134 and the new -0.244 mV). The wake time moved from 0.6195 to 0.6198 ms at
@@ -886,8 +891,9 @@ tt and from 0.6561 to 0.6560 ms at ss_hot, and the model's Rneg error stayed
 5.640%. The wake bench took 60 s at tt and 61 s at ss_hot against 138 and
 169 s, and the model bench 26 s against 91 s at tt.
 
-**The ripple figure is mostly the step's own jitter.** The ripple run now ends
-at 14.7 us, two cycles after its 200, which saved 9% (127 against 140 CPU
+**The ripple figure is mostly the step's own jitter.** On the extracted leaves
+and wiring (`signoff sim signoff/radiant-quartz.toml ripple`, 2026-12-26), the
+ripple run now ends at 14.7 us, two cycles after its 200, which saved 9% (127 against 140 CPU
 seconds at tt, period 0.438 ns both, and 0.802 against 0.801 ns at ss_cold). No
 other setting stays within 2% of today's figure, because at the 0.25 ns step
 cap most of the period modulation is numerical: at tt a 0.1 ns cap reads
@@ -897,7 +903,8 @@ row is judged at the 0.25 ns cap, which overstates the modulation.
 ### CPU time of each bench
 
 One `signoff sim` of each bench at one corner with `-j 1` on an otherwise idle
-machine, timed with `/usr/bin/time` (user plus system, 2026-12-26; commit 243b1c5
+machine, on the extracted leaves and wiring (the model's benches also run the
+model), timed with `/usr/bin/time` (user plus system, 2026-12-26; commit 243b1c5
 for the benches above osc in the table, e5df63a for the rest). Each time
 includes signoff's own netlisting of the cells.
 
