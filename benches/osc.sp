@@ -1,4 +1,4 @@
-osc: whole macro from power-down release, crystal precharged near the QUAL threshold
+osc: whole macro from power-down release to READY and about 116 released cycles
 .include $ROOT/spice/xo_core.spice
 .include $ROOT/build/pex/xo_analog_wires.spice
 .include $ROOT/benches/lib/radiant_quartz_cosim.spice

@@ -167,7 +167,7 @@ every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make osc` | whole macro from power-down release to READY and 7.5 us after, at tt (the main job, 10 CPU minutes on one idle core; it says where its log grows) |
+| `make osc` | whole macro from power-down release to READY and 7.5 us after, at tt (the main job, 10 CPU minutes on one idle core in the run of 2026-12-26 in the design notes; it says where its log grows) |
 | `make rneg CORNER=ss TEMP=85` | negative resistance between XIN and XOUT at one corner |
 | `make psr CORNER=ff TEMP=85` | CLK_OUT period under 60 mV of 1 MHz supply ripple at one corner |
 | `make wake` | power-down release to CLK_OUT on the real-number model, block runs at the corner first (tt unless CORNER and TEMP say otherwise) |
