@@ -943,4 +943,7 @@ that wall time. The clean-clone run before it, at commit 34da4f2, took 16 min
 6 s and 104 CPU minutes and failed stop_forces_low at ss_cold (drawn macro). At
 commit 8b57ae4 a clean clone had taken 70 min 12 s and 486 CPU minutes, so the
 run now costs less than a quarter of that. A 2-core machine has 240 CPU minutes
-in CI's 120 minutes, so the run fits there with about half of them to spare.
+in CI's 120 minutes, so the run fits there with about half of them to spare. A last clean
+clone at commit 9bcd083, which changes only documents and the osc deck's title
+line, took 16 min 29 s and 106.0 CPU minutes the same way and gave the same
+figures.
