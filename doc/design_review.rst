@@ -454,3 +454,10 @@ design notes.
        modulation, so the limit is never met by the step's help.
      - ripple at every corner; the step comparison in the design notes
        (simulation time).
+   * - 15
+     - The datasheet's timer time-out (0.4 to 0.8 us) and "settled swing"
+       (0.275 V) were false.
+     - minor
+     - Sentences corrected; circuit unchanged.
+     - The edge_timer row's figures; the model's compression by hand (about
+       240 ohm of Rneg at 0.275 V).
