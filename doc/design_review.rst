@@ -458,6 +458,6 @@ design notes.
      - The datasheet's timer time-out (0.4 to 0.8 us) and "settled swing"
        (0.275 V) were false.
      - minor
-     - Sentences corrected; circuit unchanged.
-     - The edge_timer row's figures; the model's compression by hand (about
-       240 ohm of Rneg at 0.275 V).
+     - Corrected; circuit unchanged.
+     - edge_timer on the extracted timer, clean-clone run at e5df63a; the
+       model's compression by hand (Rneg 240 ohm at 0.275 V).

@@ -47,7 +47,8 @@ If the crystal stops after release (cracked, or pulled off the board), the
 macro latches a clock loss. A swing that drops below the QUAL threshold while
 the clock still runs is sampled on the clock's falling edge, so the last
 CLK_OUT pulse is whole. A clock that stops altogether is caught by a
-missing-edge timer 0.43 to 0.82 us at the five corners, and later on slow
+missing-edge timer 0.43 to 0.82 us at the five corners (extracted timer,
+clean-clone .ci/run of 2026-12-26 at commit e5df63a), and later on slow
 silicon at a high supply, after its last edge, which forces CLK_OUT low,
 so a stuck high phase is stretched and never shortened. Either way READY falls,
 CLK_OUT stays low and the analog powers down with the boost off, until you

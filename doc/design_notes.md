@@ -162,8 +162,9 @@ clock loss. If the swing drops below the QUAL threshold while SCLK still runs,
 the drop is sampled on SCLK's falling edges by the same two flops that sample
 PD, so the clock gate's enable clears just after a falling edge and the last
 CLK_OUT pulse is whole. If SCLK stops, the missing-edge timer (xo_edge_timer)
-raises STOP 0.43 to 0.82 us at the five corners, and later on slow silicon at a
-high supply, after the last SCLK edge, depending on the corner. STOP forces
+raises STOP 0.43 to 0.82 us at the five corners (extracted timer, clean-clone
+.ci/run of 2026-12-26 at commit e5df63a), and later on slow silicon at a high
+supply, after the last SCLK edge, depending on the corner. STOP forces
 CLK_OUT low through an and2b_4 behind the clock gate, so a stuck
 high phase is stretched to the time-out and never shortened. Either way the
 loss latches: READY falls, PD_A rises and the boost stays off until the next PD
